@@ -1,0 +1,30 @@
+* zin: input impedance and offset of coa
+* ==============================================================================
+* zin.sp              Input resistance and input offset voltage
+* ==============================================================================
+
+xdut  vdd 0 in outp outn ibias vref coa
+vdd   vdd 0 {vdd}
+iref  ibias 0 1u
+
+* loop closed at DC through the inductor, outn grounded for AC
+lfb   outn in 1e9
+cfb   outn 0 1
+eout  outp 0 vref 0 1
+
+* test current
+iin   0 in dc 0 ac 1
+
+.control
+op
+let vos_mv = (v(in) - v(vref))*1000
+echo "vos_mv = $&vos_mv"
+ac dec 20 1 1meg
+let zre = real(v(in))
+let zmag = mag(v(in))
+meas ac rin_dc_ohm find zre at=1
+meas ac zin_peak_ohm max zmag from=1 to=1meg
+let rin_max_ohm = zin_peak_ohm*rin_dc_ohm/abs(rin_dc_ohm)
+echo "rin_max_ohm = $&rin_max_ohm"
+.endc
+.end

@@ -1,0 +1,377 @@
+# ==============================================================================
+# devices.tcl         Kit device cells with their terminal wiring
+# ==============================================================================
+
+namespace eval coa {
+    # grid of 5 nm, as Magic's internal unit under magscale 1 2
+    variable grid          200
+
+    variable strap_pitch   140
+    variable pad           38
+    variable slot_gap      100
+    variable source_bar    -120
+    variable cap_halo      280
+    variable cap_lift      360
+    variable res_segment   20.0
+}
+
+proc coa::units {microns} {
+    variable grid
+    return [expr {int(round($microns * $grid))}]
+}
+
+# ------------------------------------------------------------------------------
+# Geometry records
+# ------------------------------------------------------------------------------
+
+# Operations are plain lists, kept in local coordinates and shifted as blocks
+# are stacked: {paint layer x0 y0 x1 y1}, {kit proc x0 y0 x1 y1},
+# {cell name instance x y} with x y the lower-left corner of the cell.
+proc coa::shift {operations dx dy} {
+    set moved {}
+    foreach operation $operations {
+        switch [lindex $operation 0] {
+            paint - kit {
+                lassign $operation verb what x0 y0 x1 y1
+                lappend moved [list $verb $what [expr {$x0 + $dx}] \
+                    [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+            }
+            cell {
+                lassign $operation verb name instance x y
+                lappend moved [list $verb $name $instance [expr {$x + $dx}] \
+                    [expr {$y + $dy}]]
+            }
+        }
+    }
+    return $moved
+}
+
+proc coa::shift_straps {straps dx dy} {
+    set moved {}
+    foreach strap $straps {
+        lassign $strap net x y
+        lappend moved [list $net [expr {$x + $dx}] [expr {$y + $dy}]]
+    }
+    return $moved
+}
+
+proc coa::rect {layer x y half} {
+    return [list paint $layer [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x + $half}] [expr {$y + $half}]]
+}
+
+# Via stack from layer "from" up to metal3 at one point, pads first and cuts
+# last so that later paint cannot cover a cut.
+proc coa::stack {x y from} {
+    variable pad
+    set order  {li m1 m2 m3}
+    set cuts   {mcon via1 via2}
+    set halves {17 26 28}
+    set first  [lsearch $order $from]
+    set result {}
+    for {set level $first} {$level < 4} {incr level} {
+        if {[lindex $order $level] ne "li"} {
+            lappend result [rect [lindex $order $level] $x $y $pad]
+        }
+    }
+    for {set level $first} {$level < 3} {incr level} {
+        lappend result [rect [lindex $cuts $level] $x $y [lindex $halves $level]]
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------
+
+# Bounding box of the paint of one layer inside an area of a loaded cell, or
+# an empty list when there is none.
+proc coa::find {layer x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    select clear
+    if {$layer eq "*"} {
+        select area
+    } else {
+        select area $layer
+    }
+    set found [select bbox]
+    select clear
+    if {[llength $found] != 4} {return {}}
+    lassign $found a b c d
+    if {$a >= $c || $b >= $d} {return {}}
+    return $found
+}
+
+proc coa::make_cell {generator args} {
+    variable made
+    set key [list $generator {*}$args]
+    if {![info exists made($key)]} {
+        set made($key) [magic::gencell_makecell sky130::$generator {*}$args]
+    }
+    return $made($key)
+}
+
+# ------------------------------------------------------------------------------
+# Transistors
+# ------------------------------------------------------------------------------
+
+# One multi-finger device in a slot, diffusion bottom at y = 0. Even strips
+# are drains and odd strips sources; gates join on a metal1 bar over the top
+# poly contacts, drains on a metal2 bar across the diffusion, and sources on a
+# metal2 bar under the device. Each terminal leaves on its own metal3 column.
+proc coa::mos_element {device} {
+    variable strap_pitch
+    variable pad
+    variable slot_gap
+    variable source_bar
+
+    set model   [dict get $device model]
+    set name    [dict get $device name]
+    set width   [coa::microns [dict get $device w]]
+    set length  [coa::microns [dict get $device l]]
+    set fingers 1
+    if {[dict exists $device nf]} {set fingers [expr {int([dict get $device nf])}]}
+    set copies 1
+    if {[dict exists $device m]} {set copies [expr {int([dict get $device m])}]}
+    set finger_width [format %.3f [expr {round($width / $fingers * 200.0) / 200.0}]]
+    set total [expr {$fingers * $copies}]
+    lassign [dict get $device nets] drain gate source bulk
+
+    set cell [make_cell $model w $finger_width l [format %.3f $length] \
+        nf $total m 1 guard 0 topc 1 botc 0]
+    load $cell
+    set gate_type [expr {[string match *pfet* $model] ? "pmoslvt" : "nmoslvt"}]
+    if {![string match *lvt* $model]} {
+        set gate_type [expr {[string match *pfet* $model] ? "pmos" : "nmos"}]
+    }
+    set all  [find * -100000 -100000 100000 100000]
+    lassign $all bx0 by0 bx1 by1
+    set channel [find $gate_type {*}$all]
+    if {$channel eq {}} {error "layout: no gate found in $cell for $name"}
+    lassign $channel gx0 gy0 gx1 gy1
+    lassign [find m1 $bx0 [expr {$gy0 + 2}] $bx1 [expr {$gy1 - 2}]] sx0 - sx1 -
+    lassign [find m1 $bx0 [expr {$gy0 + 2}] [expr {$gx0 - 1}] [expr {$gy1 - 2}]] \
+        wx0 - wx1 -
+    set strip [expr {$wx1 - $wx0}]
+    set span  [expr {$sx1 - $sx0 - $strip}]
+    if {$span % $total != 0} {error "layout: uneven finger pitch in $cell"}
+    set pitch [expr {$span / $total}]
+    lassign [find m1 $bx0 [expr {$gy1 + 1}] $bx1 $by1] px0 py0 px1 py1
+
+    # slot and placement
+    set slot [expr {max($bx1 - $bx0 + $slot_gap, 3 * $strap_pitch)}]
+    set slot [expr {$slot + $slot % 2}]
+    set ox   [expr {($slot - ($bx1 - $bx0)) / 2 - $bx0}]
+    set oy   [expr {-$gy0}]
+    set top  [expr {$gy1 - $gy0}]
+    set columns {}
+    foreach k {-1 0 1} {lappend columns [expr {$slot / 2 + $k * $strap_pitch}]}
+    lassign $columns cd cg cs
+
+    set ops [list [list cell $cell $name [expr {$bx0 + $ox}] [expr {$by0 + $oy}]]]
+    set drains  {}
+    set sources {}
+    for {set j 0} {$j <= $total} {incr j} {
+        set x [expr {$sx0 + $strip / 2 + $j * $pitch + $ox}]
+        if {$j % 2 == 0} {lappend drains $x} else {lappend sources $x}
+    }
+
+    # gate bar and stack
+    set gy  [expr {$py0 + $oy + $pad}]
+    set gx0 [expr {min($px0 + $ox, $cg - $pad)}]
+    set gx1 [expr {max($px1 + $ox, $cg + $pad)}]
+    set gtop [expr {max($py1 + $oy, $py0 + $oy + 2 * $pad)}]
+    lappend ops [list paint m1 $gx0 [expr {$py0 + $oy}] $gx1 $gtop]
+    lappend ops {*}[stack $cg $gy m1]
+
+    # drain bar
+    set dy [expr {$top / 2}]
+    set low  [expr {min([tcl::mathfunc::min {*}$drains], $cd) - $pad}]
+    set high [expr {max([tcl::mathfunc::max {*}$drains], $cd) + $pad}]
+    lappend ops [list paint m2 $low [expr {$dy - $pad}] $high [expr {$dy + $pad}]]
+    foreach x $drains {
+        lappend ops [list paint m1 [expr {$x - 26}] [expr {$dy - $pad}] \
+            [expr {$x + 26}] [expr {$dy + $pad}]]
+    }
+    foreach x $drains {lappend ops [rect via1 $x $dy 26]}
+    lappend ops [rect m3 $cd $dy $pad] [rect via2 $cd $dy 28]
+
+    # source bar under the device
+    set sy $source_bar
+    set low  [expr {min([tcl::mathfunc::min {*}$sources], $cs) - $pad}]
+    set high [expr {max([tcl::mathfunc::max {*}$sources], $cs) + $pad}]
+    lappend ops [list paint m2 $low [expr {$sy - $pad}] $high [expr {$sy + $pad}]]
+    foreach x $sources {
+        lappend ops [list paint m1 [expr {$x - $strip / 2}] [expr {$sy - $pad}] \
+            [expr {$x + $strip / 2}] 4]
+        lappend ops [list paint m1 [expr {$x - 26}] [expr {$sy - $pad}] \
+            [expr {$x + 26}] [expr {$sy + $pad}]]
+    }
+    foreach x $sources {lappend ops [rect via1 $x $sy 26]}
+    lappend ops [rect m3 $cs $sy $pad] [rect via2 $cs $sy 28]
+
+    return [dict create kind mos name $name width $slot ops $ops \
+        low  [expr {min($by0 + $oy, $sy - $pad)}] \
+        high [expr {max($by1 + $oy, $gtop, $gy + $pad)}] \
+        straps [list [list $drain $cd $dy] [list $gate $cg $gy] \
+            [list $source $cs $sy]] \
+        summary "$name $model W=$width L=$length nf=$total"]
+}
+
+# ------------------------------------------------------------------------------
+# MIM capacitors
+# ------------------------------------------------------------------------------
+
+# Both plates are brought up on metal4 and dropped to metal3 well above the
+# bottom plate, because other metal3 must stay 1.34 um from the capacitor.
+proc coa::cap_elements {device} {
+    variable pad
+    variable cap_halo
+    variable cap_lift
+
+    set model  [dict get $device model]
+    set name   [dict get $device name]
+    set width  [coa::microns [dict get $device w]]
+    set length [coa::microns [dict get $device l]]
+    # only m multiplies, as in the simulator and in sign-off; MF is not read
+    set count 1
+    if {[dict exists $device m]} {set count [expr {int([dict get $device m])}]}
+    lassign [dict get $device nets] plate bottom
+
+    set cell [make_cell $model w [format %.3f $width] l [format %.3f $length]]
+    load $cell
+    set all [find * -100000 -100000 100000 100000]
+    lassign $all bx0 by0 bx1 by1
+    lassign [find mimcap {*}$all] cx0 cy0 cx1 cy1
+    lassign [find m4 [expr {$cx1 + 1}] $by0 $bx1 $by1] ex0 ey0 ex1 ey1
+
+    set ox [expr {$cap_halo - $bx0}]
+    set oy [expr {$cap_halo - $by0}]
+    set ct [expr {($cx0 + $cx1) / 2 + $ox}]
+    set cb [expr {($ex0 + $ex1) / 2 + $ox}]
+    set lift [expr {$cy1 + $oy + $cap_lift}]
+
+    set elements {}
+    for {set unit 0} {$unit < $count} {incr unit} {
+        set instance [expr {$count > 1 ? "${name}_$unit" : $name}]
+        set ops [list [list cell $cell $instance $cap_halo $cap_halo]]
+        lappend ops [list paint m4 [expr {$ct - $pad}] [expr {$cy1 + $oy - 80}] \
+            [expr {$ct + $pad}] [expr {$lift + $pad}]]
+        lappend ops [list paint m4 [expr {$cb - $pad}] [expr {$ey1 + $oy - 40}] \
+            [expr {$cb + $pad}] [expr {$lift + $pad}]]
+        foreach x [list $ct $cb] {
+            lappend ops [rect m3 $x $lift $pad] [rect via3 $x $lift 32]
+        }
+        lappend elements [dict create kind cap name $instance ops $ops \
+            width [expr {$bx1 - $bx0 + 2 * $cap_halo}] low 0 \
+            high [expr {max($by1 + $oy + $cap_halo, $lift + $pad)}] \
+            straps [list [list $plate $ct $lift] [list $bottom $cb $lift]] \
+            summary "$instance $model W=$width L=$length"]
+    }
+    return $elements
+}
+
+# ------------------------------------------------------------------------------
+# Poly resistors
+# ------------------------------------------------------------------------------
+
+# A long resistor is drawn as equal straight segments joined in series at
+# alternate ends; sign-off merges series resistors back into one body.
+proc coa::res_elements {device} {
+    variable pad
+    variable slot_gap
+    variable strap_pitch
+    variable res_segment
+
+    set model  [dict get $device model]
+    set name   [dict get $device name]
+    set length [coa::microns [dict get $device l]]
+    set defaults [sky130::${model}_defaults]
+    set width  [dict get $defaults w]
+    if {[dict exists $device w]} {set width [coa::microns [dict get $device w]]}
+    lassign [dict get $device nets] first second body
+
+    set segments [expr {max(1, int(ceil($length / $res_segment)))}]
+    set piece [format %.3f [expr {round($length / $segments * 200.0) / 200.0}]]
+    set cell [make_cell $model w [format %.3f $width] l $piece nx $segments \
+        guard 0]
+    load $cell
+    set all [find * -100000 -100000 100000 100000]
+    lassign $all bx0 by0 bx1 by1
+    lassign [find xpolyres {*}$all] rx0 - rx1 -
+    lassign [find m1 $bx0 1 $bx1 $by1] - ty0 - ty1
+    lassign [find m1 $bx0 $by0 $bx1 -1] - uy0 - uy1
+    set thickness [units $width]
+    set pitch 0
+    if {$segments > 1} {
+        set pitch [expr {($rx1 - $rx0 - $thickness) / ($segments - 1)}]
+    }
+
+    # a single segment has both ends in one column, so its first terminal
+    # steps left on metal2 to a column of its own
+    set step [expr {$segments == 1 ? $strap_pitch : 0}]
+    set ox [expr {$slot_gap / 2 + $step - $bx0}]
+    set oy [expr {-$by0}]
+    set xs {}
+    for {set k 0} {$k < $segments} {incr k} {
+        lappend xs [expr {$rx0 + $thickness / 2 + $k * $pitch + $ox}]
+    }
+    set top    [list [expr {$ty0 + $oy}] [expr {$ty1 + $oy}]]
+    set bottom [list [expr {$uy0 + $oy}] [expr {$uy1 + $oy}]]
+
+    set ops [list [list cell $cell $name [expr {$bx0 + $ox}] 0]]
+    for {set k 0} {$k < $segments - 1} {incr k} {
+        set x0 [expr {[lindex $xs $k] - 25}]
+        set x1 [expr {[lindex $xs [expr {$k + 1}]] + 25}]
+        if {$k % 2 == 0} {
+            lassign $top - y1
+            lappend ops [list paint m1 $x0 [expr {$y1 - 2 * $pad}] $x1 $y1]
+        } else {
+            lassign $bottom y0 -
+            lappend ops [list paint m1 $x0 $y0 $x1 [expr {$y0 + 2 * $pad}]]
+        }
+    }
+    set ya [expr {([lindex $bottom 0] + [lindex $bottom 1]) / 2}]
+    set ends [expr {$segments % 2 ? $top : $bottom}]
+    set yb [expr {([lindex $ends 0] + [lindex $ends 1]) / 2}]
+    set xb [lindex $xs end]
+    set xa [expr {[lindex $xs 0] - $step}]
+    if {$step} {
+        lappend ops [list paint m1 [expr {$xa + $step - $pad}] [expr {$ya - $pad}] \
+            [expr {$xa + $step + $pad}] [expr {$ya + $pad}]]
+        lappend ops [list paint m2 [expr {$xa - $pad}] [expr {$ya - $pad}] \
+            [expr {$xa + $step + $pad}] [expr {$ya + $pad}]]
+        lappend ops [rect via1 [expr {$xa + $step}] $ya 26]
+        lappend ops [rect m3 $xa $ya $pad] [rect via2 $xa $ya 28]
+    } else {
+        lappend ops {*}[stack $xa $ya m1]
+    }
+    lappend ops {*}[stack $xb $yb m1]
+
+    return [list [dict create kind res name $name ops $ops \
+        width [expr {$bx1 - $bx0 + $slot_gap + $step}] low 0 \
+        high [expr {$by1 + $oy}] \
+        straps [list [list $first $xa $ya] [list $second $xb $yb]] \
+        summary "$name $model L=$length in $segments segments"]]
+}
+
+# ------------------------------------------------------------------------------
+# Subcells
+# ------------------------------------------------------------------------------
+
+# A cell built earlier in the run, its ports reached where their metal3
+# trunks end at its top edge.
+proc coa::block_element {device layout} {
+    variable pad
+    set name [dict get $device name]
+    lassign [dict get $layout bbox] bx0 by0 bx1 by1
+    set straps {}
+    foreach net [dict get $device nets] port [dict get $layout ports] {
+        lassign [dict get $layout pins $port] x y
+        lappend straps [list $net [expr {$x - $bx0}] [expr {$y - $by0 - 2 * $pad}]]
+    }
+    return [dict create kind block name $name width [expr {$bx1 - $bx0}] \
+        low 0 high [expr {$by1 - $by0}] straps $straps \
+        ops [list [list cell [dict get $layout cell] $name 0 0]] \
+        summary "$name [dict get $layout cell]"]
+}

@@ -1,0 +1,432 @@
+# ==============================================================================
+# floorplan.tcl       Well groups, rows, channel routing and output
+# ==============================================================================
+
+namespace eval coa {
+    variable ring_margin   120
+    variable dnw_margin    280
+    variable track_pitch   112
+    variable track_lift    160
+    variable row_gap       280
+    variable dnw_gap       860
+    variable dnw_pair_gap  1120
+    variable trunk_gap     200
+}
+
+# ------------------------------------------------------------------------------
+# Well keys
+# ------------------------------------------------------------------------------
+
+# Every element gets a key {kind net}: psub (substrate tied to ground), nwell
+# and dnw (isolated p-well in deep n-well) with their bulk net, cap and block.
+proc coa::well_key {device circuits ground} {
+    set model [dict get $device model]
+    set nets  [dict get $device nets]
+    if {[dict exists $circuits $model]} {return [list block ""]}
+    if {[string match *cap_mim* $model]} {return [list cap ""]}
+    if {[string match *res_* $model]} {
+        set body [expr {[llength $nets] > 2 ? [lindex $nets 2] : $ground}]
+        if {$body ne $ground} {
+            error "layout: resistor [dict get $device name] has its body on\
+                   $body; only resistors over the $ground substrate are drawn"
+        }
+        return [list psub $ground]
+    }
+    if {[string match *nfet* $model]} {
+        set bulk [lindex $nets 3]
+        return [list [expr {$bulk eq $ground ? "psub" : "dnw"}] $bulk]
+    }
+    if {[string match *pfet* $model]} {
+        return [list nwell [lindex $nets 3]]
+    }
+    error "layout: no drawing for model $model of [dict get $device name]"
+}
+
+# A well net that is not a supply must hold all its devices in one well.
+proc coa::shared_well {key supply ground} {
+    lassign $key kind net
+    if {$kind eq "dnw"} {return 1}
+    if {$kind eq "nwell" && $net ne $supply} {return 1}
+    return 0
+}
+
+proc coa::spacing {kinds_a kinds_b} {
+    variable row_gap
+    variable dnw_gap
+    variable dnw_pair_gap
+    set deep_a [expr {[lsearch $kinds_a dnw] >= 0}]
+    set deep_b [expr {[lsearch $kinds_b dnw] >= 0}]
+    set open_a [expr {$deep_a || [lsearch $kinds_a block] >= 0}]
+    set open_b [expr {$deep_b || [lsearch $kinds_b block] >= 0}]
+    if {$deep_a && $deep_b} {return $dnw_pair_gap}
+    if {$open_a || $open_b} {return $dnw_gap}
+    return $row_gap
+}
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+
+proc coa::short_name {name} {
+    return [string toupper [regsub {^[xX]} $name ""]]
+}
+
+# Rows of devices, bottom to top, from the placement table. Devices missing
+# from the table join the well they must share, or get rows of their own.
+proc coa::arrange {cell circuits table supply ground} {
+    set devices [dict get $circuits $cell elements]
+    set index [dict create]
+    foreach device $devices {
+        dict set index [short_name [dict get $device name]] $device
+    }
+
+    set rows {}
+    set placed [dict create]
+    foreach names $table {
+        set row {}
+        foreach name $names {
+            set key [short_name $name]
+            if {![dict exists $index $key]} {
+                puts "layout: $name of the placement table is not in $cell, skipped"
+                continue
+            }
+            if {[dict exists $placed $key]} {
+                error "layout: $name is placed twice in $cell"
+            }
+            dict set placed $key 1
+            lappend row [dict get $index $key]
+        }
+        if {[llength $row]} {lappend rows $row}
+    }
+
+    set extra [dict create]
+    foreach device $devices {
+        set key [short_name [dict get $device name]]
+        if {[dict exists $placed $key]} continue
+        set well [well_key $device $circuits $ground]
+        set home -1
+        if {[shared_well $well $supply $ground]} {
+            for {set r 0} {$r < [llength $rows]} {incr r} {
+                set row [lindex $rows $r]
+                for {set k [expr {[llength $row] - 1}]} {$k >= 0} {incr k -1} {
+                    if {[well_key [lindex $row $k] $circuits $ground] eq $well} {
+                        set home $r
+                        break
+                    }
+                }
+                if {$home >= 0} break
+            }
+        }
+        if {$home >= 0} {
+            lset rows $home [linsert [lindex $rows $home] [expr {$k + 1}] $device]
+            puts "layout: [dict get $device name] is not in the placement table,\
+                  placed in the $well well"
+        } else {
+            dict lappend extra $well $device
+            puts "layout: [dict get $device name] is not in the placement table,\
+                  placed in an extra row"
+        }
+    }
+    dict for {well group} $extra {lappend rows $group}
+    return $rows
+}
+
+# ------------------------------------------------------------------------------
+# Well groups
+# ------------------------------------------------------------------------------
+
+proc coa::build_group {key elements supply} {
+    variable strap_pitch
+    variable ring_margin
+    variable dnw_margin
+    lassign $key kind net
+
+    set columns [dict get {psub 1 nwell 1 dnw 2 cap 0 block 0} $kind]
+    set x [expr {$columns ? $ring_margin + $columns * $strap_pitch : 0}]
+    set ops {}
+    set straps {}
+    set low  1000000
+    set high -1000000
+    set names {}
+    foreach element $elements {
+        lappend ops {*}[shift [dict get $element ops] $x 0]
+        lappend straps {*}[shift_straps [dict get $element straps] $x 0]
+        set low  [expr {min($low, [dict get $element low])}]
+        set high [expr {max($high, [dict get $element high])}]
+        set x [expr {$x + [dict get $element width]}]
+        lappend names [dict get $element summary]
+    }
+    if {!$columns} {
+        return [dict create kind $kind ops $ops straps $straps \
+            bbox [list 0 $low $x $high] names $names]
+    }
+
+    set r0 0
+    set r1 [expr {$low - $ring_margin}]
+    set r2 [expr {$x + $ring_margin}]
+    set r3 [expr {$high + $ring_margin}]
+    set first [expr {$ring_margin + $strap_pitch / 2}]
+    set ring_top $r3
+    set wells {}
+    switch $kind {
+        psub {
+            lappend wells [list kit subconn_guard_draw $r0 $r1 $r2 $r3]
+            lappend straps [list $net $first $r3]
+            set grow 40
+        }
+        nwell {
+            lappend wells [list kit nwell_draw $r0 $r1 $r2 $r3]
+            lappend straps [list $net $first $r3]
+            set grow 53
+        }
+        dnw {
+            set d0 [expr {$r0 - $dnw_margin}]
+            set d1 [expr {$r1 - $dnw_margin}]
+            set d2 [expr {$r2 + $dnw_margin}]
+            set d3 [expr {$r3 + $dnw_margin}]
+            lappend wells [list paint pwell [expr {$d0 + 206}] [expr {$d1 + 206}] \
+                [expr {$d2 - 206}] [expr {$d3 - 206}]]
+            lappend wells [list kit subconn_guard_draw $r0 $r1 $r2 $r3]
+            lappend wells [list kit deep_nwell_draw $d0 $d1 $d2 $d3]
+            lappend straps [list $net $first $ring_top]
+            set second [expr {$first + $strap_pitch}]
+            lappend straps [list $supply $second [expr {$d3 + 6}]]
+            lappend ops {*}[stack $second [expr {$d3 + 6}] li]
+            set r0 $d0
+            set r1 $d1
+            set r2 $d2
+            set r3 $d3
+            set grow 80
+        }
+    }
+    lappend ops {*}[stack $first $ring_top li]
+    return [dict create kind $kind ops [concat $wells $ops] straps $straps \
+        bbox [list [expr {$r0 - $grow}] [expr {$r1 - $grow}] \
+            [expr {$r2 + $grow}] [expr {$r3 + $grow}]] names $names]
+}
+
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
+
+proc coa::build_row {devices circuits layouts supply ground} {
+    set groups {}
+    set current ""
+    set elements {}
+    foreach device $devices {
+        set key [well_key $device $circuits $ground]
+        set model [dict get $device model]
+        if {$key ne $current && [llength $elements]} {
+            lappend groups [list $current $elements]
+            set elements {}
+        }
+        set current $key
+        switch [lindex $key 0] {
+            block {lappend elements [block_element $device [dict get $layouts $model]]}
+            cap   {lappend elements {*}[cap_elements $device]}
+            default {
+                if {[string match *res_* $model]} {
+                    lappend elements {*}[res_elements $device]
+                } else {
+                    lappend elements [mos_element $device]
+                }
+            }
+        }
+    }
+    if {[llength $elements]} {lappend groups [list $current $elements]}
+
+    set ops {}
+    set straps {}
+    set kinds {}
+    set keys {}
+    set names {}
+    set cursor 0
+    set previous {}
+    set low  1000000
+    set high -1000000
+    foreach entry $groups {
+        lassign $entry key elements
+        set group [build_group $key $elements $supply]
+        set kind [dict get $group kind]
+        lassign [dict get $group bbox] g0 g1 g2 g3
+        if {[llength $previous]} {
+            set cursor [expr {$cursor + [spacing $previous [list $kind]]}]
+        }
+        set dx [expr {$cursor - $g0}]
+        lappend ops {*}[shift [dict get $group ops] $dx 0]
+        lappend straps {*}[shift_straps [dict get $group straps] $dx 0]
+        set cursor [expr {$g2 + $dx}]
+        set low  [expr {min($low, $g1)}]
+        set high [expr {max($high, $g3)}]
+        set previous [list $kind]
+        lappend kinds $kind
+        lappend keys $key
+        lappend names {*}[dict get $group names]
+    }
+    return [dict create ops $ops straps $straps kinds $kinds keys $keys \
+        bbox [list 0 $low $cursor $high] names $names]
+}
+
+# ------------------------------------------------------------------------------
+# Channels and trunks
+# ------------------------------------------------------------------------------
+
+# Rows are stacked with a routing channel above each. Every terminal column
+# rises on metal3 to a metal2 track of its net in the channel above its row;
+# nets that span channels, and all ports, meet on metal3 trunks at the right.
+proc coa::route {rows ports} {
+    variable pad
+    variable strap_pitch
+    variable track_pitch
+    variable track_lift
+    variable trunk_gap
+
+    set ops {}
+    set channels {}
+    set cursor 0
+    set width 0
+    set count [llength $rows]
+    for {set r 0} {$r < $count} {incr r} {
+        set row [lindex $rows $r]
+        lassign [dict get $row bbox] x0 y0 x1 y1
+        set dy [expr {$cursor - $y0}]
+        lappend ops {*}[shift [dict get $row ops] 0 $dy]
+        set straps [shift_straps [dict get $row straps] 0 $dy]
+        set top [expr {$y1 + $dy}]
+        set width [expr {max($width, $x1)}]
+
+        set nets [lsort -unique [lmap strap $straps {lindex $strap 0}]]
+        set tracks [dict create]
+        set k 0
+        foreach net $nets {
+            dict set tracks $net [expr {$top + $track_lift + $k * $track_pitch}]
+            incr k
+        }
+        set ceiling [expr {$top + $track_lift + max($k - 1, 0) * $track_pitch + $pad + 100}]
+        if {$r < $count - 1} {
+            set next [lindex $rows [expr {$r + 1}]]
+            set ceiling [expr {max($ceiling, $top + [spacing [dict get $row kinds] \
+                [dict get $next kinds]])}]
+        }
+        lappend channels [dict create straps $straps tracks $tracks]
+        set cursor $ceiling
+    }
+    set height $cursor
+
+    # trunks
+    set seen [dict create]
+    foreach channel $channels {
+        foreach net [dict keys [dict get $channel tracks]] {dict incr seen $net}
+    }
+    set trunks {}
+    foreach net $ports {lappend trunks $net}
+    foreach net [lsort [dict keys $seen]] {
+        if {[dict get $seen $net] > 1 && [lsearch $trunks $net] < 0} {
+            lappend trunks $net
+        }
+    }
+    set trunk_x [dict create]
+    set k 0
+    foreach net $trunks {
+        dict set trunk_x $net [expr {$width + $trunk_gap + $pad + $k * $strap_pitch}]
+        incr k
+    }
+
+    # straps and tracks
+    set spans [dict create]
+    foreach channel $channels {
+        set tracks [dict get $channel tracks]
+        set columns [dict create]
+        foreach strap [dict get $channel straps] {
+            lassign $strap net x y
+            set ty [dict get $tracks $net]
+            lappend ops [list paint m3 [expr {$x - $pad}] [expr {$y - $pad}] \
+                [expr {$x + $pad}] [expr {$ty + $pad}]]
+            lappend ops [rect via2 $x $ty 28]
+            dict lappend columns $net $x
+        }
+        dict for {net ty} $tracks {
+            set xs [dict get $columns $net]
+            if {[dict exists $trunk_x $net]} {
+                set tx [dict get $trunk_x $net]
+                lappend xs $tx
+                lappend ops [rect via2 $tx $ty 28]
+                dict lappend spans $net $ty
+            }
+            set left  [expr {[tcl::mathfunc::min {*}$xs] - $pad}]
+            set right [expr {max([tcl::mathfunc::max {*}$xs] + $pad, $left + 200)}]
+            lappend ops [list paint m2 $left [expr {$ty - $pad}] $right [expr {$ty + $pad}]]
+        }
+    }
+
+    set pins [dict create]
+    foreach net $trunks {
+        set tx [dict get $trunk_x $net]
+        set ys [expr {[dict exists $spans $net] ? [dict get $spans $net] : {}}]
+        set is_port [expr {[lsearch $ports $net] >= 0}]
+        if {[llength $ys] == 0} {
+            set bottom [expr {$height - 400}]
+        } else {
+            set bottom [expr {[tcl::mathfunc::min {*}$ys] - $pad}]
+        }
+        set upper [expr {$is_port ? $height : [tcl::mathfunc::max {*}$ys] + $pad}]
+        lappend ops [list paint m3 [expr {$tx - $pad}] $bottom [expr {$tx + $pad}] $upper]
+        if {$is_port} {dict set pins $net [list $tx $height]}
+    }
+    return [dict create ops $ops pins $pins height $height \
+        width [expr {$width + $trunk_gap + 2 * $pad + max([llength $trunks] - 1, 0) * $strap_pitch}]]
+}
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+proc coa::emit {cell operations pins ports} {
+    variable pad
+    load $cell
+    set cuts {mcon via1 via2 via3}
+    foreach pass {wells kits cells metals cuts} {
+        foreach operation $operations {
+            set verb [lindex $operation 0]
+            set what [lindex $operation 1]
+            set wanted [switch $pass {
+                wells  {expr {$verb eq "paint" && $what eq "pwell"}}
+                kits   {expr {$verb eq "kit"}}
+                cells  {expr {$verb eq "cell"}}
+                metals {expr {$verb eq "paint" && $what ne "pwell" && [lsearch $cuts $what] < 0}}
+                cuts   {expr {$verb eq "paint" && [lsearch $cuts $what] >= 0}}
+            }]
+            if {!$wanted} continue
+            switch $verb {
+                paint {
+                    box values {*}[lrange $operation 2 5]
+                    paint $what
+                }
+                kit {
+                    box values {*}[lrange $operation 2 5]
+                    sky130::$what
+                }
+                cell {
+                    lassign $operation - name instance x y
+                    box values $x $y $x $y
+                    getcell $name
+                    identify $instance
+                }
+            }
+        }
+    }
+
+    set index 1
+    foreach port $ports {
+        if {![dict exists $pins $port]} {error "layout: port $port of $cell has no trunk"}
+        lassign [dict get $pins $port] x y
+        box values [expr {$x - $pad}] [expr {$y - 2 * $pad}] [expr {$x + $pad}] $y
+        label $port c metal3
+        port make $index
+        incr index
+    }
+    select top cell
+    set bbox [box values]
+    select clear
+    return $bbox
+}

@@ -1,0 +1,94 @@
+# ==============================================================================
+# simulate.py         Run a bench deck on the schematic at one corner
+# ==============================================================================
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+def corners(limits=ROOT / "signoff/coa.limits.toml"):
+    with open(limits, "rb") as handle:
+        table = tomllib.load(handle)
+    return {row["name"]: row for row in table["corner"]}
+
+
+# ------------------------------------------------------------------------------
+# Deck assembly
+# ------------------------------------------------------------------------------
+
+def assemble(deck, corner, netlists, seed=None):
+    text = Path(deck).read_text().splitlines()
+    section = corner["process"] + ("_mm" if seed is not None else "")
+    head = [text[0],
+            f".lib {LIBRARY} {section}",
+            f".temp {corner['temp']}",
+            f".param vdd={corner['vdd']}"]
+    if seed is not None:
+        head.append(f".option seed={seed}")
+    head += [f".include {Path(n).resolve()}" for n in netlists]
+    return "\n".join(head + text[1:]) + "\n"
+
+
+def run(deck, corner_name, netlists, seed=None, folder=None, timeout=600):
+    corner = corners()[corner_name]
+    folder = Path(folder or tempfile.mkdtemp(prefix=f"sim_{corner_name}_"))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(assemble(deck, corner, netlists, seed))
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout, env=environment)
+    except FileNotFoundError as error:
+        raise SimulationError("ngspice is not installed") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"ngspice timed out in {folder}") from error
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    fatal = re.search(r"(?im)^.*\b(error|failed)\b.*$", result.stdout + result.stderr)
+    if result.returncode != 0 or fatal or not figures:
+        reason = fatal.group(0) if fatal else f"exit {result.returncode}, {len(figures)} figures"
+        raise SimulationError(f"{deck} at {corner_name}: {reason} (log in {folder})")
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--seed", type=int)
+    parser.add_argument("--netlist", action="append",
+                        default=["design/coa/coa_gm.spice", "design/coa/coa.spice"])
+    arguments = parser.parse_args(argv)
+    figures = run(arguments.deck, arguments.corner, arguments.netlist, arguments.seed)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
