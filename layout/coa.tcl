@@ -38,6 +38,7 @@ set failed [catch {foreach cell $cells {
     foreach devices [coa::arrange $cell $circuits $table $supply_net $ground_net] {
         lappend rows [coa::build_row $devices $circuits $layouts $supply_net $ground_net]
     }
+    coa::check_wells $cell $rows $supply_net $ground_net
     set routed [coa::route $rows $ports]
     set bbox [coa::emit $cell [dict get $routed ops] [dict get $routed pins] $ports]
     dict set layouts $cell [dict create cell $cell bbox $bbox ports $ports \

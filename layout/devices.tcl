@@ -135,19 +135,19 @@ proc coa::mos_element {device} {
     if {[dict exists $device m]} {set copies [expr {int([dict get $device m])}]}
     set finger_width [format %.3f [expr {round($width / $fingers * 200.0) / 200.0}]]
     set total [expr {$fingers * $copies}]
-    lassign [dict get $device nets] drain gate source bulk
+    lassign [dict get $device nets] drain gate source
 
     set cell [make_cell $model w $finger_width l [format %.3f $length] \
         nf $total m 1 guard 0 topc 1 botc 0]
     load $cell
-    set gate_type [expr {[string match *pfet* $model] ? "pmoslvt" : "nmoslvt"}]
-    if {![string match *lvt* $model]} {
-        set gate_type [expr {[string match *pfet* $model] ? "pmos" : "nmos"}]
-    }
-    set all  [find * -100000 -100000 100000 100000]
+    set polarity [expr {[string match *pfet* $model] ? "p" : "n"}]
+    set gate_type [expr {[string match *lvt* $model] ? "${polarity}moslvt" : "${polarity}mos"}]
+
+    # measured from the drawn cell
+    set all [find * -100000 -100000 100000 100000]
     lassign $all bx0 by0 bx1 by1
     set channel [find $gate_type {*}$all]
-    if {$channel eq {}} {error "layout: no gate found in $cell for $name"}
+    if {$channel eq {}} {error "layout: no $gate_type gate in $cell for $name"}
     lassign $channel gx0 gy0 gx1 gy1
     lassign [find m1 $bx0 [expr {$gy0 + 2}] $bx1 [expr {$gy1 - 2}]] sx0 - sx1 -
     lassign [find m1 $bx0 [expr {$gy0 + 2}] [expr {$gx0 - 1}] [expr {$gy1 - 2}]] \
@@ -158,64 +158,64 @@ proc coa::mos_element {device} {
     set pitch [expr {$span / $total}]
     lassign [find m1 $bx0 [expr {$gy1 + 1}] $bx1 $by1] px0 py0 px1 py1
 
-    # slot and placement
+    # slot and columns
     set slot [expr {max($bx1 - $bx0 + $slot_gap, 3 * $strap_pitch)}]
     set slot [expr {$slot + $slot % 2}]
-    set ox   [expr {($slot - ($bx1 - $bx0)) / 2 - $bx0}]
-    set oy   [expr {-$gy0}]
-    set top  [expr {$gy1 - $gy0}]
-    set columns {}
-    foreach k {-1 0 1} {lappend columns [expr {$slot / 2 + $k * $strap_pitch}]}
-    lassign $columns cd cg cs
+    set dx   [expr {($slot - ($bx1 - $bx0)) / 2 - $bx0}]
+    set dy   [expr {-$gy0}]
+    set drain_column  [expr {$slot / 2 - $strap_pitch}]
+    set gate_column   [expr {$slot / 2}]
+    set source_column [expr {$slot / 2 + $strap_pitch}]
 
-    set ops [list [list cell $cell $name [expr {$bx0 + $ox}] [expr {$by0 + $oy}]]]
+    set ops [list [list cell $cell $name [expr {$bx0 + $dx}] [expr {$by0 + $dy}]]]
     set drains  {}
     set sources {}
     for {set j 0} {$j <= $total} {incr j} {
-        set x [expr {$sx0 + $strip / 2 + $j * $pitch + $ox}]
+        set x [expr {$sx0 + $strip / 2 + $j * $pitch + $dx}]
         if {$j % 2 == 0} {lappend drains $x} else {lappend sources $x}
     }
 
-    # gate bar and stack
-    set gy  [expr {$py0 + $oy + $pad}]
-    set gx0 [expr {min($px0 + $ox, $cg - $pad)}]
-    set gx1 [expr {max($px1 + $ox, $cg + $pad)}]
-    set gtop [expr {max($py1 + $oy, $py0 + $oy + 2 * $pad)}]
-    lappend ops [list paint m1 $gx0 [expr {$py0 + $oy}] $gx1 $gtop]
-    lappend ops {*}[stack $cg $gy m1]
+    # gate bar
+    set gate_y   [expr {$py0 + $dy + $pad}]
+    set gate_top [expr {max($py1 + $dy, $py0 + $dy + 2 * $pad)}]
+    lappend ops [list paint m1 [expr {min($px0 + $dx, $gate_column - $pad)}] \
+        [expr {$py0 + $dy}] [expr {max($px1 + $dx, $gate_column + $pad)}] $gate_top]
+    lappend ops {*}[stack $gate_column $gate_y m1]
 
     # drain bar
-    set dy [expr {$top / 2}]
-    set low  [expr {min([tcl::mathfunc::min {*}$drains], $cd) - $pad}]
-    set high [expr {max([tcl::mathfunc::max {*}$drains], $cd) + $pad}]
-    lappend ops [list paint m2 $low [expr {$dy - $pad}] $high [expr {$dy + $pad}]]
+    set drain_y [expr {($gy1 - $gy0) / 2}]
+    set low  [expr {min([tcl::mathfunc::min {*}$drains], $drain_column) - $pad}]
+    set high [expr {max([tcl::mathfunc::max {*}$drains], $drain_column) + $pad}]
+    lappend ops [list paint m2 $low [expr {$drain_y - $pad}] $high [expr {$drain_y + $pad}]]
     foreach x $drains {
-        lappend ops [list paint m1 [expr {$x - 26}] [expr {$dy - $pad}] \
-            [expr {$x + 26}] [expr {$dy + $pad}]]
+        lappend ops [list paint m1 [expr {$x - 26}] [expr {$drain_y - $pad}] \
+            [expr {$x + 26}] [expr {$drain_y + $pad}]]
+        lappend ops [rect via1 $x $drain_y 26]
     }
-    foreach x $drains {lappend ops [rect via1 $x $dy 26]}
-    lappend ops [rect m3 $cd $dy $pad] [rect via2 $cd $dy 28]
+    lappend ops [rect m3 $drain_column $drain_y $pad] [rect via2 $drain_column $drain_y 28]
 
     # source bar under the device
-    set sy $source_bar
-    set low  [expr {min([tcl::mathfunc::min {*}$sources], $cs) - $pad}]
-    set high [expr {max([tcl::mathfunc::max {*}$sources], $cs) + $pad}]
-    lappend ops [list paint m2 $low [expr {$sy - $pad}] $high [expr {$sy + $pad}]]
+    set source_y $source_bar
+    set low  [expr {min([tcl::mathfunc::min {*}$sources], $source_column) - $pad}]
+    set high [expr {max([tcl::mathfunc::max {*}$sources], $source_column) + $pad}]
+    lappend ops [list paint m2 $low [expr {$source_y - $pad}] $high [expr {$source_y + $pad}]]
     foreach x $sources {
-        lappend ops [list paint m1 [expr {$x - $strip / 2}] [expr {$sy - $pad}] \
+        lappend ops [list paint m1 [expr {$x - $strip / 2}] [expr {$source_y - $pad}] \
             [expr {$x + $strip / 2}] 4]
-        lappend ops [list paint m1 [expr {$x - 26}] [expr {$sy - $pad}] \
-            [expr {$x + 26}] [expr {$sy + $pad}]]
+        lappend ops [list paint m1 [expr {$x - 26}] [expr {$source_y - $pad}] \
+            [expr {$x + 26}] [expr {$source_y + $pad}]]
+        lappend ops [rect via1 $x $source_y 26]
     }
-    foreach x $sources {lappend ops [rect via1 $x $sy 26]}
-    lappend ops [rect m3 $cs $sy $pad] [rect via2 $cs $sy 28]
+    lappend ops [rect m3 $source_column $source_y $pad] \
+        [rect via2 $source_column $source_y 28]
 
     return [dict create kind mos name $name width $slot ops $ops \
-        low  [expr {min($by0 + $oy, $sy - $pad)}] \
-        high [expr {max($by1 + $oy, $gtop, $gy + $pad)}] \
-        straps [list [list $drain $cd $dy] [list $gate $cg $gy] \
-            [list $source $cs $sy]] \
-        summary "$name $model W=$width L=$length nf=$total"]
+        low  [expr {min($by0 + $dy, $source_y - $pad)}] \
+        high [expr {max($by1 + $dy, $gate_top, $gate_y + $pad)}] \
+        straps [list [list $drain $drain_column $drain_y] \
+            [list $gate $gate_column $gate_y] \
+            [list $source $source_column $source_y]] \
+        summary "$name $model W=$width L=$length fingers=$total"]
 }
 
 # ------------------------------------------------------------------------------
@@ -245,27 +245,28 @@ proc coa::cap_elements {device} {
     lassign [find mimcap {*}$all] cx0 cy0 cx1 cy1
     lassign [find m4 [expr {$cx1 + 1}] $by0 $bx1 $by1] ex0 ey0 ex1 ey1
 
-    set ox [expr {$cap_halo - $bx0}]
-    set oy [expr {$cap_halo - $by0}]
-    set ct [expr {($cx0 + $cx1) / 2 + $ox}]
-    set cb [expr {($ex0 + $ex1) / 2 + $ox}]
-    set lift [expr {$cy1 + $oy + $cap_lift}]
+    set dx [expr {$cap_halo - $bx0}]
+    set dy [expr {$cap_halo - $by0}]
+    set plate_column  [expr {($cx0 + $cx1) / 2 + $dx}]
+    set bottom_column [expr {($ex0 + $ex1) / 2 + $dx}]
+    set lift [expr {$cy1 + $dy + $cap_lift}]
 
     set elements {}
     for {set unit 0} {$unit < $count} {incr unit} {
         set instance [expr {$count > 1 ? "${name}_$unit" : $name}]
         set ops [list [list cell $cell $instance $cap_halo $cap_halo]]
-        lappend ops [list paint m4 [expr {$ct - $pad}] [expr {$cy1 + $oy - 80}] \
-            [expr {$ct + $pad}] [expr {$lift + $pad}]]
-        lappend ops [list paint m4 [expr {$cb - $pad}] [expr {$ey1 + $oy - 40}] \
-            [expr {$cb + $pad}] [expr {$lift + $pad}]]
-        foreach x [list $ct $cb] {
+        lappend ops [list paint m4 [expr {$plate_column - $pad}] \
+            [expr {$cy1 + $dy - 80}] [expr {$plate_column + $pad}] [expr {$lift + $pad}]]
+        lappend ops [list paint m4 [expr {$bottom_column - $pad}] \
+            [expr {$ey1 + $dy - 40}] [expr {$bottom_column + $pad}] [expr {$lift + $pad}]]
+        foreach x [list $plate_column $bottom_column] {
             lappend ops [rect m3 $x $lift $pad] [rect via3 $x $lift 32]
         }
         lappend elements [dict create kind cap name $instance ops $ops \
             width [expr {$bx1 - $bx0 + 2 * $cap_halo}] low 0 \
-            high [expr {max($by1 + $oy + $cap_halo, $lift + $pad)}] \
-            straps [list [list $plate $ct $lift] [list $bottom $cb $lift]] \
+            high [expr {max($by1 + $dy + $cap_halo, $lift + $pad)}] \
+            straps [list [list $plate $plate_column $lift] \
+                [list $bottom $bottom_column $lift]] \
             summary "$instance $model W=$width L=$length"]
     }
     return $elements
@@ -310,16 +311,16 @@ proc coa::res_elements {device} {
     # a single segment has both ends in one column, so its first terminal
     # steps left on metal2 to a column of its own
     set step [expr {$segments == 1 ? $strap_pitch : 0}]
-    set ox [expr {$slot_gap / 2 + $step - $bx0}]
-    set oy [expr {-$by0}]
+    set dx [expr {$slot_gap / 2 + $step - $bx0}]
+    set dy [expr {-$by0}]
     set xs {}
     for {set k 0} {$k < $segments} {incr k} {
-        lappend xs [expr {$rx0 + $thickness / 2 + $k * $pitch + $ox}]
+        lappend xs [expr {$rx0 + $thickness / 2 + $k * $pitch + $dx}]
     }
-    set top    [list [expr {$ty0 + $oy}] [expr {$ty1 + $oy}]]
-    set bottom [list [expr {$uy0 + $oy}] [expr {$uy1 + $oy}]]
+    set top    [list [expr {$ty0 + $dy}] [expr {$ty1 + $dy}]]
+    set bottom [list [expr {$uy0 + $dy}] [expr {$uy1 + $dy}]]
 
-    set ops [list [list cell $cell $name [expr {$bx0 + $ox}] 0]]
+    set ops [list [list cell $cell $name [expr {$bx0 + $dx}] 0]]
     for {set k 0} {$k < $segments - 1} {incr k} {
         set x0 [expr {[lindex $xs $k] - 25}]
         set x1 [expr {[lindex $xs [expr {$k + 1}]] + 25}]
@@ -350,7 +351,7 @@ proc coa::res_elements {device} {
 
     return [list [dict create kind res name $name ops $ops \
         width [expr {$bx1 - $bx0 + $slot_gap + $step}] low 0 \
-        high [expr {$by1 + $oy}] \
+        high [expr {$by1 + $dy}] \
         straps [list [list $first $xa $ya] [list $second $xb $yb]] \
         summary "$name $model L=$length in $segments segments"]]
 }

@@ -50,6 +50,21 @@ proc coa::shared_well {key supply ground} {
     return 0
 }
 
+proc coa::check_wells {cell rows supply ground} {
+    set count [dict create]
+    foreach row $rows {
+        foreach key [dict get $row keys] {
+            if {[shared_well $key $supply $ground]} {dict incr count $key}
+        }
+    }
+    dict for {key wells} $count {
+        if {$wells > 1} {
+            error "layout: the devices of $cell with bulk [lindex $key 1] fall in\
+                   $wells wells; list them side by side in one row"
+        }
+    }
+}
+
 proc coa::spacing {kinds_a kinds_b} {
     variable row_gap
     variable dnw_gap
