@@ -19,40 +19,26 @@ set cells       {coa_gm coa}
 snap internal
 drc off
 file mkdir $gds_dir $mag_dir
-set circuits [coa::read_spice [lmap cell $cells {file join $design_dir $cell.spice}]]
+if {[catch {coa::read_spice [lmap cell $cells {file join $design_dir $cell.spice}]} \
+        circuits]} {
+    puts stderr $circuits
+    exit 1
+}
 
 # ------------------------------------------------------------------------------
 # Cells
 # ------------------------------------------------------------------------------
 
 set layouts [dict create]
-set failed [catch {foreach cell $cells {
-    if {![dict exists $circuits $cell]} {
-        error "layout: no subcircuit $cell in $design_dir"
-    }
-    set ports [dict get $circuits $cell ports]
+foreach cell $cells {
     set table {}
     if {[info exists placement($cell)]} {set table $placement($cell)}
-
-    set rows {}
-    foreach devices [coa::arrange $cell $circuits $table $supply_net $ground_net] {
-        lappend rows [coa::build_row $devices $circuits $layouts $supply_net $ground_net]
+    if {[catch {coa::build_cell $cell $circuits $layouts $table $supply_net \
+            $ground_net} layout]} {
+        puts stderr $layout
+        exit 1
     }
-    coa::check_wells $cell $rows $supply_net $ground_net
-    set routed [coa::route $rows $ports]
-    set bbox [coa::emit $cell [dict get $routed ops] [dict get $routed pins] $ports]
-    dict set layouts $cell [dict create cell $cell bbox $bbox ports $ports \
-        pins [dict get $routed pins]]
-
-    set rownumber 0
-    foreach row $rows {
-        incr rownumber
-        puts "layout: $cell row $rownumber [dict get $row keys]"
-    }
-}} message]
-if {$failed} {
-    puts stderr $message
-    exit 1
+    dict set layouts $cell $layout
 }
 
 # ------------------------------------------------------------------------------
@@ -77,7 +63,7 @@ drc style drc(full)
 drc on
 foreach cell $cells {
     load $cell
-    select top cell
+    box values {*}[dict get $layouts $cell bbox]
     drc check
     drc catchup
     set errors [drc list count total]

@@ -2,14 +2,17 @@
 # devices.tcl         Kit device cells with their terminal wiring
 # ==============================================================================
 
+# Lengths are in Magic's internal unit of 5 nm (magscale 1 2).
 namespace eval coa {
-    # grid of 5 nm, as Magic's internal unit under magscale 1 2
     variable grid          200
 
+    # columns and pads
     variable strap_pitch   140
     variable pad           38
     variable slot_gap      100
     variable source_bar    -120
+
+    # capacitors and resistors
     variable cap_halo      280
     variable cap_lift      360
     variable res_segment   20.0
@@ -60,8 +63,7 @@ proc coa::rect {layer x y half} {
         [expr {$x + $half}] [expr {$y + $half}]]
 }
 
-# Via stack from layer "from" up to metal3 at one point, pads first and cuts
-# last so that later paint cannot cover a cut.
+# Via stack from layer "from" up to metal3 at one point.
 proc coa::stack {x y from} {
     variable pad
     set order  {li m1 m2 m3}
@@ -214,8 +216,7 @@ proc coa::mos_element {device} {
         high [expr {max($by1 + $dy, $gate_top, $gate_y + $pad)}] \
         straps [list [list $drain $drain_column $drain_y] \
             [list $gate $gate_column $gate_y] \
-            [list $source $source_column $source_y]] \
-        summary "$name $model W=$width L=$length fingers=$total"]
+            [list $source $source_column $source_y]]]
 }
 
 # ------------------------------------------------------------------------------
@@ -266,8 +267,7 @@ proc coa::cap_elements {device} {
             width [expr {$bx1 - $bx0 + 2 * $cap_halo}] low 0 \
             high [expr {max($by1 + $dy + $cap_halo, $lift + $pad)}] \
             straps [list [list $plate $plate_column $lift] \
-                [list $bottom $bottom_column $lift]] \
-            summary "$instance $model W=$width L=$length"]
+                [list $bottom $bottom_column $lift]]]
     }
     return $elements
 }
@@ -290,7 +290,7 @@ proc coa::res_elements {device} {
     set defaults [sky130::${model}_defaults]
     set width  [dict get $defaults w]
     if {[dict exists $device w]} {set width [coa::microns [dict get $device w]]}
-    lassign [dict get $device nets] first second body
+    lassign [dict get $device nets] first second
 
     set segments [expr {max(1, int(ceil($length / $res_segment)))}]
     set piece [format %.3f [expr {round($length / $segments * 200.0) / 200.0}]]
@@ -352,8 +352,7 @@ proc coa::res_elements {device} {
     return [list [dict create kind res name $name ops $ops \
         width [expr {$bx1 - $bx0 + $slot_gap + $step}] low 0 \
         high [expr {$by1 + $dy}] \
-        straps [list [list $first $xa $ya] [list $second $xb $yb]] \
-        summary "$name $model L=$length in $segments segments"]]
+        straps [list [list $first $xa $ya] [list $second $xb $yb]]]]
 }
 
 # ------------------------------------------------------------------------------
@@ -373,6 +372,5 @@ proc coa::block_element {device layout} {
     }
     return [dict create kind block name $name width [expr {$bx1 - $bx0}] \
         low 0 high [expr {$by1 - $by0}] straps $straps \
-        ops [list [list cell [dict get $layout cell] $name 0 0]] \
-        summary "$name [dict get $layout cell]"]
+        ops [list [list cell [dict get $layout cell] $name 0 0]]]
 }

@@ -2,14 +2,20 @@
 # floorplan.tcl       Well groups, rows, channel routing and output
 # ==============================================================================
 
+# A deep n-well keeps 4.5 um to other n-wells and 6.3 um to other deep
+# n-wells. The gaps below count from the outer edge of its n-well ring, which
+# is 0.4 um outside the deep n-well.
 namespace eval coa {
+    # wells
     variable ring_margin   120
     variable dnw_margin    280
-    variable track_pitch   112
-    variable track_lift    160
     variable row_gap       280
     variable dnw_gap       860
     variable dnw_pair_gap  1120
+
+    # channels
+    variable track_pitch   112
+    variable track_lift    160
     variable trunk_gap     200
 }
 
@@ -169,7 +175,7 @@ proc coa::build_group {key elements supply} {
         set low  [expr {min($low, [dict get $element low])}]
         set high [expr {max($high, [dict get $element high])}]
         set x [expr {$x + [dict get $element width]}]
-        lappend names [dict get $element summary]
+        lappend names [dict get $element name]
     }
     if {!$columns} {
         return [dict create kind $kind ops $ops straps $straps \
@@ -182,6 +188,8 @@ proc coa::build_group {key elements supply} {
     set r3 [expr {$high + $ring_margin}]
     set first [expr {$ring_margin + $strap_pitch / 2}]
     set ring_top $r3
+
+    # rings, with the outer edge of tap, n-well or n-well ring in grow
     set wells {}
     switch $kind {
         psub {
@@ -199,6 +207,7 @@ proc coa::build_group {key elements supply} {
             set d1 [expr {$r1 - $dnw_margin}]
             set d2 [expr {$r2 + $dnw_margin}]
             set d3 [expr {$r3 + $dnw_margin}]
+            # p-well inside the n-well ring, which reaches 1.03 um in
             lappend wells [list paint pwell [expr {$d0 + 206}] [expr {$d1 + 206}] \
                 [expr {$d2 - 206}] [expr {$d3 - 206}]]
             lappend wells [list kit subconn_guard_draw $r0 $r1 $r2 $r3]
@@ -388,14 +397,39 @@ proc coa::route {rows ports} {
         lappend ops [list paint m3 [expr {$tx - $pad}] $bottom [expr {$tx + $pad}] $upper]
         if {$is_port} {dict set pins $net [list $tx $height]}
     }
-    return [dict create ops $ops pins $pins height $height \
-        width [expr {$width + $trunk_gap + 2 * $pad + max([llength $trunks] - 1, 0) * $strap_pitch}]]
+    return [dict create ops $ops pins $pins]
+}
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
+proc coa::build_cell {cell circuits layouts table supply ground} {
+    if {![dict exists $circuits $cell]} {error "layout: no subcircuit $cell"}
+    set ports [dict get $circuits $cell ports]
+
+    set rows {}
+    foreach devices [arrange $cell $circuits $table $supply $ground] {
+        lappend rows [build_row $devices $circuits $layouts $supply $ground]
+    }
+    check_wells $cell $rows $supply $ground
+    set routed [route $rows $ports]
+    set bbox [emit $cell [dict get $routed ops] [dict get $routed pins] $ports]
+
+    set number 0
+    foreach row $rows {
+        incr number
+        puts "layout: $cell row $number [dict get $row keys] [dict get $row names]"
+    }
+    return [dict create cell $cell bbox $bbox ports $ports pins [dict get $routed pins]]
 }
 
 # ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
 
+# Paint goes down in passes: the p-well before the deep n-well ring that
+# borders it, and every cut last, so that no later paint lands on a cut.
 proc coa::emit {cell operations pins ports} {
     variable pad
     load $cell

@@ -34,24 +34,31 @@ def corners(limits=ROOT / "signoff/coa.limits.toml"):
 # Deck assembly
 # ------------------------------------------------------------------------------
 
-def assemble(deck, corner, netlists, seed=None):
+def assemble(deck, corner, netlists, seed=None, models=True):
     text = Path(deck).read_text().splitlines()
     section = corner["process"] + ("_mm" if seed is not None else "")
-    head = [text[0],
-            f".lib {LIBRARY} {section}",
-            f".temp {corner['temp']}",
-            f".param vdd={corner['vdd']}"]
+    head = [text[0]]
+    if models:
+        head.append(f".lib {LIBRARY} {section}")
+    head += [f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}"]
     if seed is not None:
         head.append(f".option seed={seed}")
     head += [f".include {Path(n).resolve()}" for n in netlists]
     return "\n".join(head + text[1:]) + "\n"
 
 
-def run(deck, corner_name, netlists, seed=None, folder=None, timeout=600):
-    corner = corners()[corner_name]
+def run(deck, corner_name, netlists, seed=None, folder=None, timeout=600, models=True):
+    table = corners()
+    if corner_name not in table:
+        raise SimulationError(f"unknown corner {corner_name}")
+    corner = table[corner_name]
+    for path in [deck, *netlists]:
+        if not Path(path).is_file():
+            raise SimulationError(f"missing file {path}")
     folder = Path(folder or tempfile.mkdtemp(prefix=f"sim_{corner_name}_"))
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(assemble(deck, corner, netlists, seed))
+    (folder / "deck.sp").write_text(assemble(deck, corner, netlists, seed, models))
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,

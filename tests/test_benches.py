@@ -1,0 +1,109 @@
+# ==============================================================================
+# test_benches.py     Bench figures against hand results on ideal cells
+# ==============================================================================
+
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+import simulate
+
+
+def ideal(deck, case):
+    return simulate.run(str(ROOT / "benches" / deck), "tt",
+                        [str(ROOT / "tests/cases" / case)], models=False)
+
+
+# ------------------------------------------------------------------------------
+# Each bench on a cell with a known answer
+# ------------------------------------------------------------------------------
+
+def test_loop_two_pole_phase_margin():
+    figures = ideal("loop.sp", "ideal_loop.spice")
+    assert figures["pm_deg"] == pytest.approx(51.7, abs=0.5)
+    assert figures["gbw_mhz"] == pytest.approx(0.786, rel=0.02)
+
+
+def test_zin_peak_inside_band():
+    figures = ideal("zin.sp", "ideal_tank.spice")
+    assert figures["rin_dc_ohm"] == pytest.approx(100, rel=1e-3)
+    assert figures["rin_max_ohm"] == pytest.approx(2100, rel=1e-2)
+    assert figures["vos_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_zin_negative_resistance_keeps_sign():
+    figures = ideal("zin.sp", "ideal_tank_negative.spice")
+    assert figures["rin_dc_ohm"] == pytest.approx(-100, rel=1e-3)
+    assert figures["rin_max_ohm"] == pytest.approx(-1900, rel=1e-2)
+
+
+def test_zin_peak_at_lowest_frequency():
+    figures = ideal("zin.sp", "ideal_rc.spice")
+    assert figures["rin_max_ohm"] == pytest.approx(3000, rel=1e-3)
+
+
+def test_ai_hand_gain():
+    assert ideal("ai.sp", "ideal_tank.spice")["ai_db"] == pytest.approx(40, abs=0.01)
+
+
+def test_cmrr_both_orders():
+    assert ideal("cmrr.sp", "ideal_gm.spice")["cmrr_db"] == pytest.approx(80, abs=0.01)
+    assert ideal("cmrr.sp", "ideal_gm_swapped.spice")["cmrr_db"] == pytest.approx(-80, abs=0.01)
+
+
+def test_op_quiescent_current_and_return_node():
+    figures = ideal("op.sp", "ideal_tank.spice")
+    assert figures["iq_ua"] == pytest.approx(100, rel=1e-3)
+    assert figures["vr_rout_dc_ohm"] == pytest.approx(1, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# The runner refuses what it cannot judge
+# ------------------------------------------------------------------------------
+
+def test_missing_deck_fails():
+    with pytest.raises(simulate.SimulationError, match="missing file"):
+        simulate.run(str(ROOT / "benches/none.sp"), "tt", [])
+
+
+def test_missing_netlist_fails():
+    with pytest.raises(simulate.SimulationError, match="missing file"):
+        simulate.run(str(ROOT / "benches/zin.sp"), "tt", [str(ROOT / "design/coa/none.spice")])
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(simulate.SimulationError, match="unknown corner"):
+        simulate.run(str(ROOT / "benches/zin.sp"), "nokit", [])
+
+
+def test_garbled_deck_fails(tmp_path):
+    deck = tmp_path / "garbled.sp"
+    deck.write_text("* garbled\nxdut in out nosuchcell\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(simulate.SimulationError):
+        simulate.run(str(deck), "tt", [], models=False)
+
+
+def test_deck_without_figures_fails(tmp_path):
+    deck = tmp_path / "silent.sp"
+    deck.write_text("* silent\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(simulate.SimulationError, match="0 figures"):
+        simulate.run(str(deck), "tt", [], models=False)
+
+
+# ------------------------------------------------------------------------------
+# CI step timing (finding F10)
+# ------------------------------------------------------------------------------
+
+def test_ci_step_prints_time():
+    result = subprocess.run(["bash", "-c", "source .ci/steps.sh; step probe true"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "=== step probe took" in result.stdout
+
+
+def test_ci_step_passes_failure_on():
+    result = subprocess.run(["bash", "-c", "source .ci/steps.sh; step probe false"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "exit 1" in result.stdout
