@@ -36,10 +36,10 @@ XMD2  t    t    t    t    sky130_fd_pr__pfet_01v8_lvt  W=10   L=0.5  nf=1
 * Current mirrors, K = 3
 * ------------------------------------------------------------------------------
 
-XM26  d22  d22  vss  vss  sky130_fd_pr__nfet_01v8_lvt  W=10   L=1    nf=2
-XM27  x27  d22  vss  vss  sky130_fd_pr__nfet_01v8_lvt  W=30   L=1    nf=6
-XM28  d23  d23  vss  vss  sky130_fd_pr__nfet_01v8_lvt  W=10   L=1    nf=2
-XM29  x29  d23  vss  vss  sky130_fd_pr__nfet_01v8_lvt  W=30   L=1    nf=6
+XM26  d22  d22  vss  vss  sky130_fd_pr__nfet_01v8_lvt  W=20   L=1    nf=4
+XM27  x27  d22  vss  vss  sky130_fd_pr__nfet_01v8_lvt  W=60   L=1    nf=12
+XM28  d23  d23  vss  vss  sky130_fd_pr__nfet_01v8_lvt  W=20   L=1    nf=4
+XM29  x29  d23  vss  vss  sky130_fd_pr__nfet_01v8_lvt  W=60   L=1    nf=12
 XMD3  vss  vss  vss  vss  sky130_fd_pr__nfet_01v8_lvt  W=5    L=1    nf=1
 XMD4  vss  vss  vss  vss  sky130_fd_pr__nfet_01v8_lvt  W=5    L=1    nf=1
 XM34  outn ncg  x27  vss  sky130_fd_pr__nfet_01v8_lvt  W=20   L=0.5  nf=2
