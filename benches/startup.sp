@@ -3,26 +3,36 @@
 * startup.sp          Residual swing after power-up and after a step
 * ==============================================================================
 
-xdut  vdd 0 in outp outn ibias vref coa
+* Two equal copies: xlt has 200 fF at in and xbl 2 pF, about a bit line.
+
 vdd   vdd 0 pwl(0 0 10u {vdd})
-iref  ibias 0 1u
-vfb   outn in 0
-eout  outp 0 vref 0 1
-iin   0 in pwl(0 0 30u 0 30.01u 2u)
-cin   in 0 200f
+iref1 iblt 0 1u
+iref2 ibbl 0 1u
+
+xlt   vdd 0 inlt oplt inlt iblt reflt coa
+elt   oplt 0 reflt 0 1
+ilt   0 inlt pwl(0 0 30u 0 30.01u 2u)
+clt   inlt 0 200f
+
+xbl   vdd 0 inbl opbl inbl ibbl refbl coa
+ebl   opbl 0 refbl 0 1
+ibl   0 inbl pwl(0 0 30u 0 30.01u 2u)
+cbl   inbl 0 2p
 
 .control
 tran 2n 40u 0 2n
-let vin_mv = (v(in) - v(vref))*1000
-let vr_mv = (v(xdut.vr) - v(vref))*1000
-meas tran in_hi max vin_mv from=25u to=30u
-meas tran in_lo min vin_mv from=25u to=30u
-meas tran vr_hi max vr_mv from=25u to=30u
-meas tran vr_lo min vr_mv from=25u to=30u
-meas tran st_hi max vin_mv from=37u to=40u
-meas tran st_lo min vin_mv from=37u to=40u
-let ripple_mv = max(in_hi - in_lo, vr_hi - vr_lo)
-let step_ripple_mv = st_hi - st_lo
+let alt = (v(inlt) - v(reflt))*1000
+let blt = (v(xlt.vr) - v(reflt))*1000
+let abl = (v(inbl) - v(refbl))*1000
+let bbl = (v(xbl.vr) - v(refbl))*1000
+meas tran a1 pp alt from=25u to=30u
+meas tran b1 pp blt from=25u to=30u
+meas tran a2 pp abl from=25u to=30u
+meas tran b2 pp bbl from=25u to=30u
+meas tran a3 pp alt from=37u to=40u
+meas tran a4 pp abl from=37u to=40u
+let ripple_mv = max(max(a1, b1), max(a2, b2))
+let step_ripple_mv = max(a3, a4)
 echo "ripple_mv = $&ripple_mv"
 echo "step_ripple_mv = $&step_ripple_mv"
 .endc

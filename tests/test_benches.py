@@ -52,6 +52,15 @@ def test_cmrr_both_orders():
     assert ideal("cmrr.sp", "ideal_gm_swapped.spice")["cmrr_db"] == pytest.approx(-80, abs=0.01)
 
 
+@pytest.mark.parametrize("case", ["ideal_ringing_vr.spice", "ideal_ringing_in.spice"])
+def test_startup_takes_larger_swing(case):
+    assert ideal("startup.sp", case)["ripple_mv"] == pytest.approx(20, rel=0.01)
+
+
+def test_startup_quiet_cell():
+    assert ideal("startup.sp", "ideal_tank.spice")["ripple_mv"] == pytest.approx(0, abs=1e-3)
+
+
 def test_op_quiescent_current_and_return_node():
     figures = ideal("op.sp", "ideal_tank.spice")
     assert figures["iq_ua"] == pytest.approx(100, rel=1e-3)

@@ -27,7 +27,9 @@ def test_coa_holds_no_ideal_element():
 def test_return_node_driven_by_buffer():
     text = (ROOT / "design/coa/coa.spice").read_text()
     drains = re.findall(r"^(XMV\d+)\s+vr\s", text, re.M)
-    assert sorted(drains) == ["XMV6", "XMV7"]
+    follower = re.findall(r"^(XMV\d+)\s+\S+\s+\S+\s+vr\s", text, re.M)
+    assert sorted(drains) == ["XMV10", "XMV11"]
+    assert follower == ["XMV6"]
 
 
 @pytest.mark.parametrize("corner", HEADROOM)
@@ -37,8 +39,8 @@ def test_op_prints_return_node_resistance(design_runs, corner):
         assert figures[name] > 0
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss recamp:vr_buffer: the class-A buffer "
-                   "reaches about 200 ohm at DC and kilohms at 1 MHz")
+@pytest.mark.xfail(strict=True, reason="listed miss recamp:vr_buffer: the follower reaches "
+                   "a few ohms at DC but hundreds of ohms at 1 MHz and kilohms at 10 MHz")
 @pytest.mark.parametrize("corner", HEADROOM)
 def test_return_node_under_50_ohm_to_10_mhz(design_runs, corner):
     figures = design_runs[("op", corner)]
@@ -81,12 +83,7 @@ def test_margins_agree_with_op_current(design_runs):
 # F6: systematic offset at every corner
 # ------------------------------------------------------------------------------
 
-OFFSET_MISSES = {"ff_hot": "listed miss coa:spec:offset_systematic: -5.45 mV at ff_hot"}
-
-
-@pytest.mark.parametrize("corner", [
-    pytest.param(corner, marks=pytest.mark.xfail(strict=True, reason=OFFSET_MISSES[corner]))
-    if corner in OFFSET_MISSES else corner for corner in CORNERS])
+@pytest.mark.parametrize("corner", CORNERS)
 def test_systematic_offset_within_5_mv(design_runs, corner):
     assert abs(design_runs[("zin", corner)]["vos_mv"]) <= 5
 

@@ -1,0 +1,56 @@
+# ==============================================================================
+# test_spec_table.py  Corner table of sign-off figures
+# ==============================================================================
+
+import pytest
+
+from conftest import ROOT
+import spec_table
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def write(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    return path
+
+
+def full(row, unit, values):
+    return "".join(f"{row},{corner},{value},{unit},layout\n"
+                   for corner, value in zip(spec_table.CORNERS, values))
+
+
+def test_table_keeps_corner_order(tmp_path):
+    values = [7, 6, 5, 4, 3, 2, 1]
+    text = HEADER + "".join(reversed(full("iq", "uA", values).splitlines(True)))
+    body = spec_table.corner_table(spec_table.read_values(write(tmp_path, text)), ["iq"])
+    cells = [line.strip("- ").strip() for line in body.splitlines()[-7:]]
+    assert cells == ["7", "6", "5", "4", "3", "2", "1"]
+
+
+def test_missing_corner_fails(tmp_path):
+    text = HEADER + full("iq", "uA", range(7)).split("\n", 1)[1]
+    with pytest.raises(spec_table.TableError, match="no figure at tt"):
+        spec_table.corner_table(spec_table.read_values(write(tmp_path, text)), ["iq"])
+
+
+def test_missing_row_fails(tmp_path):
+    table = spec_table.read_values(write(tmp_path, HEADER + full("iq", "uA", range(7))))
+    with pytest.raises(spec_table.TableError, match="pm has no figures"):
+        spec_table.corner_table(table, ["pm"])
+
+
+def test_garbled_value_fails(tmp_path):
+    with pytest.raises(spec_table.TableError, match="not a number"):
+        spec_table.read_values(write(tmp_path, HEADER + "iq,tt,lots,uA,layout\n"))
+
+
+def test_wrong_header_fails(tmp_path):
+    with pytest.raises(spec_table.TableError, match="header"):
+        spec_table.read_values(write(tmp_path, "a,b\n1,2\n"))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(spec_table.TableError, match="missing file"):
+        spec_table.read_values(tmp_path / "none.csv")
