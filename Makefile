@@ -7,7 +7,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := design/coa/coa.spice design/coa/coa_gm.spice
 LAYOUT   := $(wildcard layout/*.tcl)
 
-.PHONY: all netlist layout test signoff clean
+.PHONY: all netlist layout test signoff figures clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -34,6 +34,14 @@ test:
 
 signoff: layout
 	signoff run signoff/coa.toml
+
+# The run that made build/signoff/coa is named in RUN, for example
+# make figures RUN="signoff run signoff/coa.toml at commit abc1234".
+figures:
+	test -n "$(RUN)"
+	$(PYTHON) tools/spec_table.py build/signoff/coa/spec/values.csv --run "$(RUN)" \
+	    --rows iq,rin_max,rin_positive,ai_dc,pm,offset_systematic,cmrr,startup_ripple \
+	    > doc/coa_first_cut_figures.rst
 
 clean:
 	rm -rf build

@@ -90,9 +90,10 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seed", type=int)
     parser.add_argument("--netlist", action="append",
-                        default=["design/coa/coa_gm.spice", "design/coa/coa.spice"])
+                        help="netlist to include, repeatable; default the two schematics")
     arguments = parser.parse_args(argv)
-    figures = run(arguments.deck, arguments.corner, arguments.netlist, arguments.seed)
+    netlists = arguments.netlist or ["design/coa/coa_gm.spice", "design/coa/coa.spice"]
+    figures = run(arguments.deck, arguments.corner, netlists, arguments.seed)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

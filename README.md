@@ -31,6 +31,6 @@ The folders of the project are listed below.
 | layout/ | Magic Tcl scripts that draw the layout from the netlists |
 | benches/ | ngspice decks that signoff runs at every corner |
 | signoff/ | sign-off configuration, locked limits, open items |
-| tools/ | the bench runner used by the tests and the reports |
+| tools/ | the bench runner used by the tests, the figure table of the reports |
 | tests/ | unit tests, own cases in tests/cases |
 | doc/ | first-cut report and design review |
