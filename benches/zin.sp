@@ -22,9 +22,16 @@ echo "vos_mv = $&vos_mv"
 ac dec 20 1 1meg
 let zre = real(v(in))
 let zmag = mag(v(in))
+let zneg = -zre
 meas ac rin_dc_ohm find zre at=1
 meas ac zin_peak_ohm max zmag from=1 to=1meg
+meas ac zneg_low max zneg from=1 to=1meg
 let rin_max_ohm = zin_peak_ohm*rin_dc_ohm/abs(rin_dc_ohm)
 echo "rin_max_ohm = $&rin_max_ohm"
+ac dec 20 1meg 300meg
+let zneg = -real(v(in))
+meas ac zneg_high max zneg from=1meg to=300meg
+let rin_re_min_ohm = 0 - max(ac1.zneg_low, zneg_high)
+echo "rin_re_min_ohm = $&rin_re_min_ohm"
 .endc
 .end

@@ -38,6 +38,16 @@ def test_zin_negative_resistance_keeps_sign():
     assert figures["rin_max_ohm"] == pytest.approx(-1900, rel=1e-2)
 
 
+def test_zin_real_part_negative_above_band():
+    figures = ideal("zin.sp", "ideal_hf_negative.spice")
+    assert figures["rin_dc_ohm"] == pytest.approx(1000, rel=1e-3)
+    assert figures["rin_re_min_ohm"] == pytest.approx(-1000, rel=1e-2)
+
+
+def test_zin_real_part_minimum_at_dc():
+    assert ideal("zin.sp", "ideal_tank_negative.spice")["rin_re_min_ohm"] == pytest.approx(-100, rel=1e-3)
+
+
 def test_zin_peak_at_lowest_frequency():
     figures = ideal("zin.sp", "ideal_rc.spice")
     assert figures["rin_max_ohm"] == pytest.approx(3000, rel=1e-3)

@@ -34,6 +34,16 @@ let m5_margin_v = abs(@m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xd
 echo "m5_margin_v = $&m5_margin_v"
 let m7_margin_v = abs(@m.xdut.xm7.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 echo "m7_margin_v = $&m7_margin_v"
+let mv5_margin_v = abs(@m.xdut.xmv5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmv5.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "mv5_margin_v = $&mv5_margin_v"
+let mv6_margin_v = abs(@m.xdut.xmv6.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmv6.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+echo "mv6_margin_v = $&mv6_margin_v"
+let mv7_margin_v = abs(@m.xdut.xmv7.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmv7.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "mv7_margin_v = $&mv7_margin_v"
+let mv8_margin_v = abs(@m.xdut.xmv8.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmv8.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+echo "mv8_margin_v = $&mv8_margin_v"
+let mv10_margin_v = abs(@m.xdut.xmv10.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmv10.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+echo "mv10_margin_v = $&mv10_margin_v"
 let iq_ua = -i(vdd)*1e6
 echo "iq_ua = $&iq_ua"
 .endc
