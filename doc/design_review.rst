@@ -214,3 +214,59 @@ disposition follow.
      - The divider takes 0.34 uA of the replicas' 1 uA at ss_cold.
      - minor
      - Noted; vref stays within 10 mV of the midpoint.
+
+4. Review of the flipped-follower buffer
+========================================
+
+The two-stage buffer was replaced by a flipped voltage follower with a level
+servo, and the replacement was reviewed in turn by a reviewer given the
+requirements, the plan, the first change review and the schematic of commit
+178096c. Its faults and their disposition follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Disposition
+   * - 1
+     - At ff_hot the amplifier oscillated with 0.3 pF or more at ``in``
+       (96 mV peak to peak with 0.3 pF, 331 mV at 11.5 MHz with 1 pF); vr's
+       impedance peaked at 28.9 kohm at 37.7 MHz and the real part of Zin was
+       negative from 21 to 34 MHz. zin.sp stopped at 1 MHz and startup.sp
+       used 200 fF.
+     - startup_ripple, F1
+     - A 1.8 kohm and 5 pF snubber on vr. startup.sp now runs a second copy
+       with 2 pF at ``in``, and zin.sp prints rin_re_min_ohm, the least real
+       part from 1 Hz to 300 MHz, held by the project row zin_passive.
+       Schematic: no residual swing at seven corners, least real part
+       443 ohm (ff_hot).
+   * - 2
+     - MV7 left saturation at fs_cold, because MV8's body effect lifted x;
+       vr was 49 ohm at DC and 1.84 kohm at 1 MHz there.
+     - F1, F4
+     - MV8 and MV10 widened; MV7 keeps 42 mV at fs_cold and vr is 8 ohm at
+       DC (schematic). MV5 to MV10 are in the headroom test.
+   * - 3
+     - The buffer sourced about 5 uA, so 12 uA read edges cut MV10 off and
+       moved vr by up to 261 mV; outn returned only 7.3 uA of a 12 uA input
+       at ff_hot.
+     - F1, F12, read_ns
+     - MV11 raised to 6 uA, 7.5 uA in all. Still short of a 12 uA edge; open
+       under vr_rout_1meg and in the array's item.
+   * - 4
+     - The offsets of the servo and the stage cancel only in part, with
+       0.87 mV of margin at ff_hot and -6.78 mV at mean less three sigma over
+       12 seeds at ff_hot.
+     - offset_systematic
+     - Servo mirror MV4 and MV5 enlarged to 4 x 10/8. The locked offset rows
+       run mismatch at tt only; ff_hot is -3.7 mV without mismatch
+       (schematic). Not designed out; noted for the sizer.
+   * - 5
+     - Writing fingers with ``m`` left the kit's ``mult`` at 1, which divides
+       the mismatch by the area of one finger: 25 seeds gave 1.03 +- 3.80 mV.
+     - offset_3sigma
+     - Every device now carries ``mult`` equal to ``m``; 32 seeds at tt give
+       0.47 +- 1.10 mV (schematic).

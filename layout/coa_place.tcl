@@ -31,9 +31,10 @@ set placement(coa_gm) {
 
 set placement(coa) {
     {GM    CC}
-    {MD11  M12  M13  M14  MD12  M4   M16  M17  MB3  MB4  MB6  MB8  MB10
-     MRA3  MRB3 MV1  MV2  MV3   MV8  MV9  MV10 MCV  MCR}
-    {MD5   M2   M5   M6   MD6   MV6  MD7  M3   M7   M8   MD8  MRB2 RRA  RRB  RS   CX}
-    {MD9   M9   M10  M11  MD10  M1   M15  MB1  MB2  MB5  MB7  MB9  MRA1 MRB1
-     MV4   MV5  MV7  MV11 MRA2}
+    {MV8   MV9  MV10 MCR  MCV  MD11 M12  M13  M14  MD12 M4   M16  M17  MB3
+     MB4   MB6  MB8  MB10 MRA3 MRB3 MV1  MV2  MV3}
+    {MV7   MV6  MD5  M2   M5   M6   MD6  MD7  M3   M7   M8   MD8  MRB2 RRA
+     RRB   RS}
+    {MV11  MV4  MV5  MD9  M9   M10  M11  MD10 M1   M15  MB1  MB2  MB5  MB7
+     MB9   MRA1 MRB1 MRA2}
 }

@@ -39,8 +39,8 @@ def test_op_prints_return_node_resistance(design_runs, corner):
         assert figures[name] > 0
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss recamp:vr_buffer: the follower reaches "
-                   "a few ohms at DC but hundreds of ohms at 1 MHz and kilohms at 10 MHz")
+@pytest.mark.xfail(strict=True, reason="listed misses coa:spec:vr_rout_1meg and vr_rout_10meg: "
+                   "hundreds of ohms at 1 MHz and kilohms at 10 MHz")
 @pytest.mark.parametrize("corner", HEADROOM)
 def test_return_node_under_50_ohm_to_10_mhz(design_runs, corner):
     figures = design_runs[("op", corner)]
@@ -68,8 +68,10 @@ def test_op_quiescent_current(design_runs, corner):
 
 
 @pytest.mark.parametrize("corner", ("tt", "ss_cold", "sf_cold", "ff_hot", "fs_cold"))
-@pytest.mark.parametrize("device", ("m1", "m4", "m9", "m10", "m11", "m12", "m13", "m14"))
+@pytest.mark.parametrize("device", ("m1", "m4", "m9", "m10", "m11", "m12", "m13", "m14",
+                                    "mv5", "mv6", "mv7", "mv8", "mv10"))
 def test_headroom_devices_saturated(design_runs, corner, device):
+    """M1 to M14 for findings F4 and F13, MV5 to MV10 for the return-node buffer."""
     assert design_runs[("margins", corner)][f"{device}_margin_v"] > 0
 
 

@@ -94,12 +94,11 @@ XMCV  vss   va    vss vss  sky130_fd_pr__nfet_01v8_lvt  W=10   L=10   m=1   mult
 * ------------------------------------------------------------------------------
 
 XMV6  x     va    vr  vr   sky130_fd_pr__nfet_01v8_lvt  W=10   L=0.5  m=2   mult=2
-XMV7  x     ibias vdd vdd  sky130_fd_pr__pfet_01v8_lvt  W=15   L=4    m=2   mult=2
+XMV7  x     ibias vdd vdd  sky130_fd_pr__pfet_01v8_lvt  W=15   L=4    m=4   mult=4
 XMV8  vdd   x     y   vss  sky130_fd_pr__nfet_01v8_lvt  W=10   L=0.5  m=2   mult=2
 XMV9  y     nb    vss vss  sky130_fd_pr__nfet_01v8_lvt  W=10   L=4    m=1   mult=1
 XMV10 vr    y     vss vss  sky130_fd_pr__nfet_01v8_lvt  W=4    L=0.5  m=4   mult=4
 XMV11 vr    ibias vdd vdd  sky130_fd_pr__pfet_01v8_lvt  W=20   L=4    m=6   mult=6
-XCX   x     vr    sky130_fd_pr__cap_mim_m3_1  W=5   L=5   m=1
 
 * ------------------------------------------------------------------------------
 * Return-node snubber
