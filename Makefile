@@ -40,7 +40,7 @@ signoff: layout
 figures:
 	test -n "$(RUN)"
 	$(PYTHON) tools/spec_table.py build/signoff/coa/spec/values.csv --run "$(RUN)" \
-	    --rows iq,rin_max,rin_positive,ai_dc,pm,offset_systematic,cmrr,startup_ripple \
+	    --rows iq,rin_max,rin_positive,ai_dc,pm,offset_systematic,cmrr,startup_ripple,zin_passive,vr_rout_dc,vr_rout_1meg,vr_rout_10meg \
 	    > doc/coa_first_cut_figures.rst
 
 clean:

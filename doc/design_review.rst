@@ -12,9 +12,11 @@ changed plan. This document records every finding, what was done about it, and
 the test or run that now covers it. A finding whose part is not built yet names
 the later work and stays open; its open item stands in signoff/pending.
 
-Figures quoted as "schematic" come from ``tools/simulate.py`` runs of the
-benches on the schematic of commit 178096c at the locked corners, before
-extraction. Figures after extraction are in the first-cut report, section 4.
+Figures marked "extracted" come from ``signoff run signoff/coa.toml`` at
+commit a2d9815 on 2026-12-20, on the netlists extracted from the layout; the
+first-cut report, section 4, lists them all. Figures marked "schematic" come
+from ``tools/simulate.py`` runs of the benches on the schematic of the same
+commit unless another commit is named.
 
 1. Findings of the first review
 ===============================
@@ -40,18 +42,20 @@ severity, the fix taken and the check that covers it.
        follower with a level servo, section 3); vref carries no signal
        current.
      - ``test_return_node_driven_by_buffer``; op prints vr_rout_dc_ohm,
-       vr_rout_1meg_ohm and vr_rout_10meg_ohm. Open: the 50 ohm goal is
-       missed above DC (schematic: 3 to 49 ohm at DC, 217 to 1837 ohm at
-       1 MHz, 1.6 to 4.3 kohm at 10 MHz); listed as recamp:vr_buffer.
+       vr_rout_1meg_ohm and vr_rout_10meg_ohm, held by the project rows
+       vr_rout_dc, vr_rout_1meg and vr_rout_10meg. Met at DC (1.4 to 7.1 ohm,
+       extracted); out of reach at 1 MHz (200 to 551 ohm) and 10 MHz (1.26 to
+       2.34 kohm), recorded in doc/attempts and open in signoff/pending.
    * - F2
      - The M10 to M9 ratio follows VSD: 0.68 to 1.44 over the corners at
        L = 0.5 um.
      - rin_max, rin_positive_mc
      - M9 to M14 at L = 1 um, M10 and M13 at 0.85 of M9 and M12 (17 of 20
-       fingers). The ratio still spreads with the stack error E (section 3),
-       so G runs from about 0.75 to 0.95.
-     - zin at seven corners in signoff. Open: rin_max is met only at ff_hot;
-       the G servo of the plan is the next step.
+       fingers). The ratio still spreads with the stack error E (section 3):
+       0.77 at ss_cold to 0.94 at ff_hot (change review).
+     - zin at seven corners in signoff. Open: rin_max is met only at ff_hot
+       (946 ohm) and is 2.1 to 5.3 kohm elsewhere (extracted); the G servo of
+       the plan is the next step.
    * - F3
      - A negative input resistance passed the lone maximum of rin_max.
      - lets a latching amplifier pass
@@ -66,13 +70,13 @@ severity, the fix taken and the check that covers it.
      - M2, M5, M6 sit in one deep-n-well p-well and M3, M7, M8 in one n-well,
        both tied to vr, in the schematic and the layout.
      - ``test_headroom_devices_saturated`` at ss_cold and sf_cold. Closed; the
-       smallest margin is M4 at sf_cold, 40 mV (schematic).
+       smallest margin is M4 at sf_cold, 38 mV (schematic).
    * - F5
      - Quiescent current ran away at ff_hot (101 uA).
      - iq
      - Long mirrors with a ratio below 1.
-     - ``test_op_quiescent_current``; signoff row iq. Closed: 52 to 69 uA
-       (schematic).
+     - ``test_op_quiescent_current``; signoff row iq. Closed: 49 to 66 uA
+       (extracted).
    * - F6
      - Systematic offset from unequal VDS of M5 and M6: 11.3 mV at ff_hot.
      - offset_systematic, offset_3sigma
@@ -80,7 +84,8 @@ severity, the fix taken and the check that covers it.
        The offset is held by the weighting of the reference divider, which
        lets the stage offset and the servo offset cancel in part.
      - ``test_systematic_offset_within_5_mv`` at seven corners. Closed at
-       -4.1 to -0.2 mV (schematic).
+       -4.0 to +1.0 mV; offset_3sigma -4.43 to 3.97 mV over 50 samples
+       (extracted).
    * - F7
      - The gm/ID grid stopped short of the operating points.
      - the sizing
@@ -151,11 +156,12 @@ Each was run here at the shortest bench that shows it.
    * - 3
      - G has no mismatch margin at the corner of highest G, and mismatch runs
        only at tt.
-     - 24 seeds at ff_hot: rin_dc_ohm mean 368 ohm, sigma 112 ohm before the
-       buffer change (schematic). The case is kept as the project row
-       rin_positive_mc_ff_hot (20 samples at ff_hot, mean less three sigma
-       above 1 ohm).
-     - Kept as a row; its figure is in the first-cut report.
+     - 24 seeds at ff_hot on the schematic of commit 178096c: rin_dc_ohm mean
+       525 ohm, sigma 112 ohm, so the mean less four sigma stays positive. The
+       case is kept as the project row rin_positive_mc_ff_hot (20 samples at
+       ff_hot, mean less three sigma above 1 ohm), met at 316 ohm
+       (extracted).
+     - Fixed; kept as a row.
 
 3. Review of the reference and buffer change
 ============================================
@@ -187,14 +193,14 @@ disposition follow.
      - The buffer missed 50 ohm at every frequency, which alone failed rin_max
        at ff_hot.
      - rin_max, F1
-     - The follower reaches 3 to 49 ohm at DC and 217 to 1837 ohm at 1 MHz;
-       rin_max at ff_hot is now 657 ohm (schematic). The 50 ohm goal stays
-       and is open.
+     - The follower reaches 1.4 to 7.1 ohm at DC and 200 to 551 ohm at 1 MHz;
+       rin_max at ff_hot is now 946 ohm (extracted). The 50 ohm goal stays and
+       is out of reach above DC.
    * - 3
      - M4 sat 14 mV above its saturation edge at sf_cold.
      - F4
-     - With the divider at equal halves the margin is 40 mV (schematic).
-       Still tight; the margin over mismatch is not rerun.
+     - With the divider at equal halves the margin is 38 mV (schematic).
+       Still tight; the margin over mismatch was not run again.
    * - 4
      - The stack error E is -0.68 V at ss_cold and sf_cold, twice the value
        assumed, and lowers the mirror ratio to 0.77.
@@ -204,8 +210,9 @@ disposition follow.
    * - 5
      - The old replica's offset fix was dropped; vos was -5.45 mV at ff_hot.
      - offset_systematic
-     - Offset held by the divider weighting: -4.1 to -0.2 mV at seven corners,
-       sigma 1.12 mV over 24 seeds at tt (schematic).
+     - Offset held by the divider weighting: -4.0 to +1.0 mV at seven
+       corners, and -4.43 to 3.97 mV at mean and three sigma over 50 samples
+       at tt (extracted).
    * - 6
      - Eight joined vref pins present 62.5 kohm and move under idle-cell load.
      - pattern_errors
@@ -238,35 +245,39 @@ requirements, the plan, the first change review and the schematic of commit
        negative from 21 to 34 MHz. zin.sp stopped at 1 MHz and startup.sp
        used 200 fF.
      - startup_ripple, F1
-     - A 1.8 kohm and 5 pF snubber on vr. startup.sp now runs a second copy
-       with 2 pF at ``in``, and zin.sp prints rin_re_min_ohm, the least real
-       part from 1 Hz to 300 MHz, held by the project row zin_passive.
-       Schematic: no residual swing at seven corners, least real part
-       443 ohm (ff_hot).
+     - A 1.8 kohm and 5 pF snubber on vr. After extraction the real part of
+       Zin still fell to -1.6 kohm near 7 MHz at ff_hot, because the x net
+       carried 120 fF of wiring; the 50 fF capacitor from x to vr was removed,
+       the follower current doubled to 3 uA and x kept in one routing
+       channel. startup.sp now runs a second copy with 2 pF at ``in``, and
+       zin.sp prints rin_re_min_ohm, the least real part from 1 Hz to
+       300 MHz, held by the project row zin_passive. Extracted: no residual
+       swing at seven corners, least real part 335 ohm (ff_hot).
    * - 2
      - MV7 left saturation at fs_cold, because MV8's body effect lifted x;
        vr was 49 ohm at DC and 1.84 kohm at 1 MHz there.
      - F1, F4
-     - MV8 and MV10 widened; MV7 keeps 42 mV at fs_cold and vr is 8 ohm at
-       DC (schematic). MV5 to MV10 are in the headroom test.
+     - MV8 and MV10 widened; MV7 keeps 34 mV at fs_cold (schematic) and vr is
+       7.1 ohm at DC there (extracted). MV5 to MV10 are in the headroom
+       test.
    * - 3
      - The buffer sourced about 5 uA, so 12 uA read edges cut MV10 off and
        moved vr by up to 261 mV; outn returned only 7.3 uA of a 12 uA input
        at ff_hot.
      - F1, F12, read_ns
-     - MV11 raised to 6 uA, 7.5 uA in all. Still short of a 12 uA edge; open
-       under vr_rout_1meg and in the array's item.
+     - MV11 raised to 6 uA and MV7 to 3 uA, 9 uA in all. Still short of a
+       12 uA edge; open under vr_rout_1meg and in the array's item.
    * - 4
      - The offsets of the servo and the stage cancel only in part, with
        0.87 mV of margin at ff_hot and -6.78 mV at mean less three sigma over
        12 seeds at ff_hot.
      - offset_systematic
      - Servo mirror MV4 and MV5 enlarged to 4 x 10/8. The locked offset rows
-       run mismatch at tt only; ff_hot is -3.7 mV without mismatch
-       (schematic). Not designed out; noted for the sizer.
+       run mismatch at tt only; ff_hot is -4.0 mV without mismatch
+       (extracted). Not designed out; left to the sizer.
    * - 5
      - Writing fingers with ``m`` left the kit's ``mult`` at 1, which divides
        the mismatch by the area of one finger: 25 seeds gave 1.03 +- 3.80 mV.
      - offset_3sigma
-     - Every device now carries ``mult`` equal to ``m``; 32 seeds at tt give
-       0.47 +- 1.10 mV (schematic).
+     - Every device now carries ``mult`` equal to ``m``; 32 seeds at tt gave
+       0.47 +- 1.10 mV on the schematic of commit 13c6da2.
