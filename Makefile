@@ -30,6 +30,8 @@ build/gds/coa.gds: $(LAYOUT) $(NETLISTS)
 # ------------------------------------------------------------------------------
 
 test:
+	$(PYTHON) -c "import pytest, scipy, matplotlib" 2> /dev/null \
+	    || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest scipy matplotlib
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout

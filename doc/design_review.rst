@@ -6,11 +6,16 @@
 Design review
 =============
 
-The plan of the amplifier was reviewed before design work, and the changes made
-since were each reviewed by a reviewer who had only the requirements and the
-changed plan. This document records every finding, what was done about it, and
-the test or run that now covers it. A finding whose part is not built yet names
-the later work and stays open; its open item stands in signoff/pending.
+The plan of the amplifier ("Recamp architecture") was reviewed before design
+work, with findings F1 to F13 ("Design review of the architecture"). Two
+changes made here were each put to a fresh reviewer who had only the
+requirements, the plan and the changed schematic: the reference and buffer
+change of section 3, which was designed and simulated before its review ran,
+and the follower that replaced the first buffer, section 4. The later changes
+to the follower, made in answer to the second of these reviews, were not put
+to a reviewer. This document records every finding, what was done about it,
+and the test or run that now covers it. A finding whose part is not built yet
+names the later work and stays open; its open item stands in signoff/pending.
 
 Figures marked "extracted" come from ``signoff run signoff/coa.toml`` at
 commit a2d9815 on 2026-12-20, on the netlists extracted from the layout; the
@@ -167,7 +172,7 @@ Each was run here at the shortest bench that shows it.
 ============================================
 
 The plan's replica reference and the vr buffer were changed before layout, and
-the change was reviewed by a reviewer given the requirements, the plan and the
+the change was put to a reviewer given the requirements, the plan and the
 changed schematic. The reviewer simulated the seven corners, mismatch at tt,
 ss_cold and sf_cold, supply ramps and joined references. Its faults and their
 disposition follow.
@@ -226,7 +231,7 @@ disposition follow.
 ========================================
 
 The two-stage buffer was replaced by a flipped voltage follower with a level
-servo, and the replacement was reviewed in turn by a reviewer given the
+servo, and the replacement was put in turn to a reviewer given the
 requirements, the plan, the first change review and the schematic of commit
 178096c. Its faults and their disposition follow.
 

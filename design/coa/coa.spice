@@ -4,6 +4,10 @@
 
 .subckt coa vdd vss in outp outn ibias vref
 
+* Transistors are written per finger, with m fingers and mult equal to m: the
+* kit scales its threshold correction by the instance width and its mismatch
+* by W L mult, so this form simulates like the extracted fingers.
+
 * ------------------------------------------------------------------------------
 * Bias from the reference current
 * ------------------------------------------------------------------------------
@@ -103,6 +107,9 @@ XMV11 vr    ibias vdd vdd  sky130_fd_pr__pfet_01v8_lvt  W=20   L=4    m=6   mult
 * ------------------------------------------------------------------------------
 * Return-node snubber
 * ------------------------------------------------------------------------------
+
+* Damps the follower's inductive output above its crossover, so that a bit-line
+* capacitance at in cannot ring with the input stage.
 
 XRS   vr    vs    vss      sky130_fd_pr__res_high_po_0p35  L=2
 XMCR  vss   vs    vss vss  sky130_fd_pr__nfet_01v8_lvt  W=10   L=10   m=6   mult=6

@@ -4,6 +4,10 @@
 
 .subckt coa_gm vdd vss inp inm outp outn ibg
 
+* Transistors are written per finger, with m fingers and mult equal to m: the
+* kit scales its threshold correction by the instance width and its mismatch
+* by W L mult, so this form simulates like the extracted fingers.
+
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------

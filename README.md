@@ -13,7 +13,7 @@ Two commands set up and run everything on a machine of this project's kind, with
 | `make` | the main job: schematic netlists and the Magic layout of `coa` and `coa_gm` into build/ |
 | `make test` | the unit tests (pytest) |
 
-The Python packages used are installed with `python3 -m pip install pytest scipy matplotlib`. `.ci/run` does both steps from a clean clone, then signs off.
+`make test` installs the Python packages it uses (pytest, scipy, matplotlib) when they are missing. `.ci/run` runs both commands from a clean clone, then signs off.
 
 ## 2. Sign-off
 
