@@ -135,7 +135,9 @@ of known answer in tests/cases: the double-injection loop gain of loop.sp gives
 0.786 MHz; zin.sp gives 100 and 2100 ohm on a tank whose impedance is 100 ohm at
 DC and peaks at 2100 ohm, and -100 and -1900 ohm with a negative series
 resistor; ai.sp gives 40.0 dB for a gain of 100; cmrr.sp gives +80 and -80 dB
-with the two gains exchanged; startup.sp takes the larger of two known swings.
+with the two gains exchanged; startup.sp takes the larger of two known swings,
+and it fails the first follower buffer (the schematic of commit 178096c, kept
+as tests/cases/coa_ringing_buffer.spice) at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -163,8 +165,8 @@ with the two gains exchanged; startup.sp takes the larger of two known swings.
      - coa_gm alone, one copy driven differentially and one in common mode
      - cmrr_db from the outp current
    * - startup
-     - 2 us supply ramp, 2 uA step at 12 us, 200 fF and 2 pF at in
-     - ripple_mv (8 to 12 us), step_ripple_mv (16 to 18 us)
+     - 2 us supply ramp, 2 uA step at 9 us, 200 fF and 2 pF at in
+     - ripple_mv (6 to 9 us), step_ripple_mv (11 to 13 us)
 
 VDS minus Vdsat of the headroom devices needs device names, which only the
 schematic keeps, so it is printed by tests/cases/op_margins.sp in the unit

@@ -37,4 +37,6 @@ def design_runs():
         jobs.append((("op", corner), "benches/op.sp", corner, DESIGN))
     jobs.append((("trial", "ff_hot"), "benches/zin.sp", "ff_hot",
                  [str(ROOT / "tests/cases/trial_coa.spice")]))
+    jobs.append((("ringing", "ff_hot"), "benches/startup.sp", "ff_hot",
+                 [DESIGN[0], str(ROOT / "tests/cases/coa_ringing_buffer.spice")]))
     return run_many(jobs)

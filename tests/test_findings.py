@@ -58,6 +58,10 @@ def test_trial_stage_negative_at_ff_hot(design_runs):
     assert figures["rin_max_ohm"] < 0
 
 
+def test_startup_fails_ringing_buffer(design_runs):
+    assert design_runs[("ringing", "ff_hot")]["ripple_mv"] > 5
+
+
 # ------------------------------------------------------------------------------
 # F4, F5, F13: headroom and quiescent current
 # ------------------------------------------------------------------------------
