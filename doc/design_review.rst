@@ -18,7 +18,7 @@ and the test or run that now covers it. A finding whose part is not built yet
 names the later work and stays open; its open item stands in signoff/pending.
 
 Figures marked "extracted" come from ``signoff run signoff/coa.toml`` at
-commit a2d9815 on 2026-12-20, on the netlists extracted from the layout; the
+commit 07da0d0 on 2026-12-20, on the netlists extracted from the layout; the
 first-cut report, section 4, lists them all. Figures marked "schematic" come
 from ``tools/simulate.py`` runs of the benches on the schematic of the same
 commit unless another commit is named.
