@@ -110,7 +110,10 @@ severity, the fix taken and the check that covers it.
      - The CI time budget did not close on two cores.
      - CI
      - Per-step caps; .ci/run prints the time of each step.
-     - ``test_ci_step_prints_time``. The table step is not built yet.
+     - ``test_ci_step_prints_time``. .ci/run on a clean clone of commit
+       81b5595 under ``taskset -c 0,1`` (2026-12-20): build 6 s, unit tests
+       128 s, sign-off 437 s, 575 s in all. The table step is not built
+       yet.
    * - F11
      - Retention falls short at ff and 85 C.
      - retention (stretch)

@@ -1,10 +1,11 @@
 # ==============================================================================
-# simulate.py         Run a bench deck on the schematic at one corner
+# simulate.py         Run a bench deck on given netlists at one corner
 # ==============================================================================
 
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -56,6 +57,7 @@ def run(deck, corner_name, netlists, seed=None, folder=None, timeout=600, models
     for path in [deck, *netlists]:
         if not Path(path).is_file():
             raise SimulationError(f"missing file {path}")
+    own_folder = folder is None
     folder = Path(folder or tempfile.mkdtemp(prefix=f"sim_{corner_name}_"))
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(assemble(deck, corner, netlists, seed, models))
@@ -77,6 +79,8 @@ def run(deck, corner_name, netlists, seed=None, folder=None, timeout=600, models
     if result.returncode != 0 or fatal or not figures:
         reason = fatal.group(0) if fatal else f"exit {result.returncode}, {len(figures)} figures"
         raise SimulationError(f"{deck} at {corner_name}: {reason} (log in {folder})")
+    if own_folder:
+        shutil.rmtree(folder, ignore_errors=True)
     return figures
 
 
@@ -85,7 +89,7 @@ def run(deck, corner_name, netlists, seed=None, folder=None, timeout=600, models
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Run a bench deck at one corner")
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seed", type=int)
