@@ -116,10 +116,11 @@ The two-stage Miller buffer tried first oscillated with the input stage at
 4 to 7 MHz (change review, fault 1). The flipped follower has one fast local
 loop around a small internal node x, so its output resistance is a few ohms at
 DC. Three further steps made it stable with a bit-line load: a 1.8 kohm, 5 pF
-snubber on vr, which removed an impedance peak near 38 MHz that made the
-amplifier ring with 2 pF at ``in``; removing the 50 fF capacitor from x to vr
-and doubling the follower current to 3 uA, because the extracted x net
-carried 120 fF of wiring; and placing MV6, MV7, MV8 and MV10 at the left ends
+snubber on vr, which removed an impedance peak near 38 MHz (follower review,
+fault 1) that made the amplifier ring with 2 pF at ``in``; removing the 50 fF
+capacitor from x to vr and doubling the follower current to 3 uA, because the
+x net carried 120 fF of wiring in the extraction of commit 13c6da2 by
+``signoff extract``; and placing MV6, MV7, MV8 and MV10 at the left ends
 of two adjacent rows, so that x stays in one routing channel. The three
 attempts are recorded in doc/attempts/. The startup bench runs one copy with
 200 fF and one with 2 pF at ``in``, and zin prints the least real part of the
@@ -137,7 +138,9 @@ DC and peaks at 2100 ohm, and -100 and -1900 ohm with a negative series
 resistor; ai.sp gives 40.0 dB for a gain of 100; cmrr.sp gives +80 and -80 dB
 with the two gains exchanged; startup.sp takes the larger of two known swings,
 and it fails the first follower buffer (the schematic of commit 178096c, kept
-as tests/cases/coa_ringing_buffer.spice) at ff_hot.
+as tests/cases/coa_ringing_buffer.spice) at ff_hot. These figures are those
+the unit tests in tests/test_benches.py and tests/test_findings.py assert,
+passed in the CI run of commit 0c6ab8f.
 
 .. list-table::
    :header-rows: 1

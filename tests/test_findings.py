@@ -48,6 +48,10 @@ def test_return_node_under_50_ohm_to_10_mhz(design_runs, corner):
                figures["vr_rout_10meg_ohm"]) < 50
 
 
+def test_startup_fails_ringing_buffer(design_runs):
+    assert design_runs[("ringing", "ff_hot")]["ripple_mv"] > 5
+
+
 # ------------------------------------------------------------------------------
 # F3: the zin bench fails a latching stage by its sign
 # ------------------------------------------------------------------------------
@@ -56,10 +60,6 @@ def test_trial_stage_negative_at_ff_hot(design_runs):
     figures = design_runs[("trial", "ff_hot")]
     assert figures["rin_dc_ohm"] < 0
     assert figures["rin_max_ohm"] < 0
-
-
-def test_startup_fails_ringing_buffer(design_runs):
-    assert design_runs[("ringing", "ff_hot")]["ripple_mv"] > 5
 
 
 # ------------------------------------------------------------------------------
