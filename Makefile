@@ -7,7 +7,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := design/coa/coa.spice design/coa/coa_gm.spice
 LAYOUT   := $(wildcard layout/*.tcl)
 
-.PHONY: all netlist layout test signoff figures clean
+.PHONY: all netlist layout test signoff figures gloop clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -36,6 +36,10 @@ test:
 
 signoff: layout
 	signoff run signoff/coa.toml
+
+# Loop-break gains of the schematic at the seven corners (benches/gloop.sp)
+gloop: $(NETLISTS)
+	$(PYTHON) tools/loopgain.py
 
 # The run that made build/signoff/coa is named in RUN, for example
 # make figures RUN="signoff run signoff/coa.toml at commit abc1234".

@@ -1,6 +1,6 @@
 * op: quiescent point of coa as a unity-gain current follower
 * ==============================================================================
-* op.sp               Quiescent current, return-node resistance, headroom
+* op.sp               Quiescent current, return-node resistance, well biases
 * ==============================================================================
 
 xdut  vdd 0 in outp outn ibias vref coa
@@ -26,6 +26,8 @@ let m12_vds_v  = v(xdut.d7)
 let m5_vds_v   = v(xdut.d5) - v(in)
 let m7_vds_v   = v(in) - v(xdut.d7)
 let vref_v     = v(vref)
+let wp_fb_v    = v(vdd) - v(xdut.wp)
+let wn_fb_v    = v(xdut.wn)
 echo "iq_ua = $&iq_ua"
 echo "m1_vds_v = $&m1_vds_v"
 echo "m4_vds_v = $&m4_vds_v"
@@ -36,6 +38,11 @@ echo "m13_vds_v = $&m13_vds_v"
 echo "m5_vds_v = $&m5_vds_v"
 echo "m7_vds_v = $&m7_vds_v"
 echo "vref_v = $&vref_v"
+echo "wp_fb_v = $&wp_fb_v"
+echo "wn_fb_v = $&wn_fb_v"
+* each well bias again under one name, for the servo_range row
+echo "servo_fb_v = $&wp_fb_v"
+echo "servo_fb_v = $&wn_fb_v"
 ac dec 10 1 10meg
 let zvr = mag(v(xdut.vr))
 meas ac vr_rout_dc_ohm find zvr at=1

@@ -16,6 +16,11 @@ namespace eval coa {
     variable cap_halo      280
     variable cap_lift      360
     variable res_segment   20.0
+
+    # precision resistor implant as the full deck rebuilds it
+    variable rpm_enclosure 40
+    variable rpm_width     254
+    variable rpm_to_ndiff  65
 }
 
 proc coa::units {microns} {
@@ -276,6 +281,18 @@ proc coa::cap_elements {device} {
 # Poly resistors
 # ------------------------------------------------------------------------------
 
+# Magic's full deck grows the resistor poly by 0.2 um into an implant of at
+# least 1.27 um width and keeps N+ diffusion 0.325 um beyond that, so a thin
+# resistor needs more room than the 0.525 um the rule is named for.
+proc coa::res_clearance {thickness} {
+    variable rpm_enclosure
+    variable rpm_width
+    variable rpm_to_ndiff
+    set reach [expr {max($rpm_enclosure, ($rpm_width - $thickness + 1) / 2)}]
+    set clearance [expr {$reach + $rpm_to_ndiff}]
+    return [expr {$clearance + $clearance % 2}]
+}
+
 # A long resistor is drawn as equal straight segments joined in series at
 # alternate ends; sign-off merges series resistors back into one body.
 proc coa::res_elements {device} {
@@ -299,7 +316,7 @@ proc coa::res_elements {device} {
     load $cell
     set all [find * -100000 -100000 100000 100000]
     lassign $all bx0 by0 bx1 by1
-    lassign [find xpolyres {*}$all] rx0 - rx1 -
+    lassign [find xhrpoly,uhrpoly {*}$all] rx0 - rx1 -
     lassign [find m1 $bx0 1 $bx1 $by1] - ty0 - ty1
     lassign [find m1 $bx0 $by0 $bx1 -1] - uy0 - uy1
     set thickness [units $width]
@@ -311,8 +328,12 @@ proc coa::res_elements {device} {
     # a single segment has both ends in one column, so its first terminal
     # steps left on metal2 to a column of its own
     set step [expr {$segments == 1 ? $strap_pitch : 0}]
-    set dx [expr {$slot_gap / 2 + $step - $bx0}]
+
+    # diffusion clearance kept inside the slot, whatever stands beside it
+    set clearance [res_clearance $thickness]
+    set dx [expr {max($slot_gap / 2 - $bx0, $clearance - $rx0) + $step}]
     set dy [expr {-$by0}]
+    set right [expr {max($bx1 + $slot_gap / 2, $rx1 + $clearance) + $dx}]
     set xs {}
     for {set k 0} {$k < $segments} {incr k} {
         lappend xs [expr {$rx0 + $thickness / 2 + $k * $pitch + $dx}]
@@ -350,7 +371,7 @@ proc coa::res_elements {device} {
     lappend ops {*}[stack $xb $yb m1]
 
     return [list [dict create kind res name $name ops $ops \
-        width [expr {$bx1 - $bx0 + $slot_gap + $step}] low 0 \
+        width $right low 0 \
         high [expr {$by1 + $dy}] \
         straps [list [list $first $xa $ya] [list $second $xb $yb]]]]
 }

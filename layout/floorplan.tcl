@@ -49,6 +49,8 @@ proc coa::well_key {device circuits ground} {
 }
 
 # A well net that is not a supply must hold all its devices in one well.
+# The parts of a split transistor are the exception and may each have a well
+# of their own.
 proc coa::shared_well {key supply ground} {
     lassign $key kind net
     if {$kind eq "dnw"} {return 1}
@@ -59,7 +61,8 @@ proc coa::shared_well {key supply ground} {
 proc coa::check_wells {cell rows supply ground} {
     set count [dict create]
     foreach row $rows {
-        foreach key [dict get $row keys] {
+        foreach key [dict get $row keys] parts [dict get $row parts] {
+            if {$parts} continue
             if {[shared_well $key $supply $ground]} {dict incr count $key}
         }
     }
@@ -92,8 +95,38 @@ proc coa::short_name {name} {
     return [string toupper [regsub {^[xX]} $name ""]]
 }
 
+proc coa::finger_count {device} {
+    set fingers 1
+    if {[dict exists $device nf]} {set fingers [expr {int([dict get $device nf])}]}
+    set copies 1
+    if {[dict exists $device m]} {set copies [expr {int([dict get $device m])}]}
+    return [expr {$fingers * $copies}]
+}
+
+# One part of a split transistor, drawn as a device of its own with a share
+# of the fingers. Sign-off merges the parts back in parallel.
+proc coa::device_part {device fingers number} {
+    set name  [dict get $device name]
+    set model [dict get $device model]
+    if {![string match *fet* $model]} {
+        error "layout: $name is a $model; only transistors are split into parts"
+    }
+    set per_copy 1
+    if {[dict exists $device nf]} {set per_copy [expr {int([dict get $device nf])}]}
+    if {$fingers < 1 || $fingers % $per_copy} {
+        error "layout: a part of $name cannot hold $fingers fingers"
+    }
+    dict set device m    [expr {$fingers / $per_copy}]
+    dict set device mult [expr {$fingers / $per_copy}]
+    dict set device name ${name}_$number
+    dict set device part 1
+    return $device
+}
+
 # Rows of devices, bottom to top, from the placement table. Devices missing
-# from the table join the well they must share, or get rows of their own.
+# from the table join the well they must share, or get rows of their own. A
+# transistor listed as NAME:FINGERS is drawn in parts, one for each listing,
+# whose fingers must add up to its own.
 proc coa::arrange {cell circuits table supply ground} {
     set devices [dict get $circuits $cell elements]
     set index [dict create]
@@ -103,21 +136,44 @@ proc coa::arrange {cell circuits table supply ground} {
 
     set rows {}
     set placed [dict create]
+    set parts  [dict create]
     foreach names $table {
         set row {}
-        foreach name $names {
+        foreach entry $names {
+            lassign [split $entry :] name fingers
             set key [short_name $name]
             if {![dict exists $index $key]} {
                 puts "layout: $name of the placement table is not in $cell, skipped"
                 continue
             }
-            if {[dict exists $placed $key]} {
+            set device [dict get $index $key]
+            set is_part [expr {$fingers ne ""}]
+            if {[dict exists $placed $key] && !($is_part && [dict exists $parts $key])} {
                 error "layout: $name is placed twice in $cell"
             }
             dict set placed $key 1
-            lappend row [dict get $index $key]
+            if {$is_part} {
+                if {![string is integer -strict $fingers]} {
+                    error "layout: $entry of the placement table has no finger count"
+                }
+                set number [expr {[dict exists $parts $key] ? \
+                    [llength [dict get $parts $key]] : 0}]
+                set device [device_part $device $fingers $number]
+                dict lappend parts $key $fingers
+            }
+            lappend row $device
         }
         if {[llength $row]} {lappend rows $row}
+    }
+
+    # split fingers
+    dict for {key counts} $parts {
+        set drawn [tcl::mathop::+ {*}$counts]
+        set total [finger_count [dict get $index $key]]
+        if {$drawn != $total} {
+            error "layout: the parts of [dict get $index $key name] in $cell hold\
+                   $drawn of its $total fingers"
+        }
     }
 
     set extra [dict create]
@@ -233,18 +289,23 @@ proc coa::build_group {key elements supply} {
 # Rows
 # ------------------------------------------------------------------------------
 
+# A well group is marked as parts when it holds parts of split transistors
+# and nothing else.
 proc coa::build_row {devices circuits layouts supply ground} {
     set groups {}
     set current ""
     set elements {}
+    set parts 1
     foreach device $devices {
         set key [well_key $device $circuits $ground]
         set model [dict get $device model]
         if {$key ne $current && [llength $elements]} {
-            lappend groups [list $current $elements]
+            lappend groups [list $current $elements $parts]
             set elements {}
+            set parts 1
         }
         set current $key
+        if {![dict exists $device part]} {set parts 0}
         switch [lindex $key 0] {
             block {lappend elements [block_element $device [dict get $layouts $model]]}
             cap   {lappend elements {*}[cap_elements $device]}
@@ -257,19 +318,20 @@ proc coa::build_row {devices circuits layouts supply ground} {
             }
         }
     }
-    if {[llength $elements]} {lappend groups [list $current $elements]}
+    if {[llength $elements]} {lappend groups [list $current $elements $parts]}
 
     set ops {}
     set straps {}
     set kinds {}
     set keys {}
+    set marks {}
     set names {}
     set cursor 0
     set previous {}
     set low  1000000
     set high -1000000
     foreach entry $groups {
-        lassign $entry key elements
+        lassign $entry key elements parts
         set group [build_group $key $elements $supply]
         set kind [dict get $group kind]
         lassign [dict get $group bbox] g0 g1 g2 g3
@@ -285,10 +347,11 @@ proc coa::build_row {devices circuits layouts supply ground} {
         set previous [list $kind]
         lappend kinds $kind
         lappend keys $key
+        lappend marks $parts
         lappend names {*}[dict get $group names]
     }
     return [dict create ops $ops straps $straps kinds $kinds keys $keys \
-        bbox [list 0 $low $cursor $high] names $names]
+        parts $marks bbox [list 0 $low $cursor $high] names $names]
 }
 
 # ------------------------------------------------------------------------------

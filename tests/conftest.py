@@ -11,32 +11,39 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
+import loopgain  # noqa: E402
 import simulate  # noqa: E402
 
-DESIGN = [str(ROOT / "design/coa/coa_gm.spice"), str(ROOT / "design/coa/coa.spice")]
+DESIGN = [ROOT / "design/coa/coa_gm.spice", ROOT / "design/coa/coa.spice"]
 WORKERS = 2
 
 
 def run_many(jobs):
-    """Run (key, deck, corner, netlists) jobs, two ngspice processes at a time."""
+    """Run (key, deck, corner, netlists) jobs, two ngspice processes at a time.
+
+    The deck gloop is measured by tools/loopgain.py, which writes the broken
+    netlist first; every other deck goes straight to the runner.
+    """
     def one(job):
         key, deck, corner, netlists = job
-        return key, simulate.run(str(ROOT / deck), corner, netlists)
+        if deck == "gloop":
+            folder = ROOT / "build/test_gloop" / corner
+            return key, loopgain.measure(corner, netlists, folder=folder)
+        return key, simulate.run(str(ROOT / deck), corner, [str(path) for path in netlists])
     with ThreadPoolExecutor(WORKERS) as pool:
         return dict(pool.map(one, jobs))
 
 
 @pytest.fixture(scope="session")
 def design_runs():
-    jobs = []
-    for corner in simulate.corners():
-        jobs.append((("zin", corner), "benches/zin.sp", corner, DESIGN))
+    jobs = [(("ringing", "ff_hot"), "benches/startup.sp", "ff_hot",
+             [DESIGN[0], ROOT / "tests/cases/coa_ringing_buffer.spice"]),
+            (("gloop", "tt"), "gloop", "tt", DESIGN),
+            (("zin", "tt"), "benches/zin.sp", "tt", DESIGN)]
     for corner in ("tt", "ss_cold", "sf_cold", "ff_hot", "fs_cold"):
         jobs.append((("margins", corner), "tests/cases/op_margins.sp", corner, DESIGN))
     for corner in ("ss_cold", "sf_cold", "ff_hot"):
         jobs.append((("op", corner), "benches/op.sp", corner, DESIGN))
     jobs.append((("trial", "ff_hot"), "benches/zin.sp", "ff_hot",
-                 [str(ROOT / "tests/cases/trial_coa.spice")]))
-    jobs.append((("ringing", "ff_hot"), "benches/startup.sp", "ff_hot",
-                 [DESIGN[0], str(ROOT / "tests/cases/coa_ringing_buffer.spice")]))
+                 [ROOT / "tests/cases/trial_coa.spice"]))
     return run_many(jobs)

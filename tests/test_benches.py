@@ -62,6 +62,16 @@ def test_cmrr_both_orders():
     assert ideal("cmrr.sp", "ideal_gm_swapped.spice")["cmrr_db"] == pytest.approx(-80, abs=0.01)
 
 
+def test_pattern_shifts_by_hand():
+    figures = ideal("pattern.sp", "ideal_pattern.spice")
+    assert figures["rin_before_ohm"] == pytest.approx(700, rel=0.01)
+    assert figures["rin_after_ohm"] == pytest.approx(1300, rel=0.01)
+    assert figures["rin_shift_ohm"] == pytest.approx(600, rel=0.02)
+    assert figures["vos_shift_mv"] == pytest.approx(0.6, rel=0.02)
+    assert figures["wp_shift_mv"] == pytest.approx(60, rel=0.02)
+    assert figures["wn_shift_mv"] == pytest.approx(120, rel=0.02)
+
+
 @pytest.mark.parametrize("case", ["ideal_ringing_vr.spice", "ideal_ringing_in.spice"])
 def test_startup_takes_larger_swing(case):
     assert ideal("startup.sp", case)["ripple_mv"] == pytest.approx(20, rel=0.01)
@@ -71,10 +81,23 @@ def test_startup_quiet_cell():
     assert ideal("startup.sp", "ideal_tank.spice")["ripple_mv"] == pytest.approx(0, abs=1e-3)
 
 
+def test_startup_settled_offset_and_drift():
+    figures = ideal("startup.sp", "ideal_settling.spice")
+    assert figures["settled_offset_mv"] == pytest.approx(3, rel=1e-3)
+    assert figures["well_drift_mv"] == pytest.approx(4, rel=1e-3)
+    assert figures["ripple_mv"] == pytest.approx(0, abs=1e-3)
+
+
 def test_op_quiescent_current_and_return_node():
     figures = ideal("op.sp", "ideal_tank.spice")
     assert figures["iq_ua"] == pytest.approx(100, rel=1e-3)
     assert figures["vr_rout_dc_ohm"] == pytest.approx(1, rel=1e-3)
+
+
+def test_op_well_biases_by_side():
+    figures = ideal("op.sp", "ideal_tank.spice")
+    assert figures["wp_fb_v"] == pytest.approx(0.1, rel=1e-6)
+    assert figures["wn_fb_v"] == pytest.approx(0.2, rel=1e-6)
 
 
 # ------------------------------------------------------------------------------
@@ -126,3 +149,23 @@ def test_ci_step_passes_failure_on():
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert "exit 1" in result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Model corners as the sign-off assembles them
+# ------------------------------------------------------------------------------
+
+def test_models_follow_res_and_cap_corner():
+    lines = "\n".join(simulate.model_lines(simulate.corners()["ss_cold"]))
+    assert "parameters_fet_ss.spice" in lines
+    assert "parameters_res_high.spice" in lines and "parameters_cap_high.spice" in lines
+    assert "rescap/res_high__cap_high__lin.spice" in lines
+    assert ".param MC_MM_SWITCH=0" in lines
+
+
+def test_models_typical_without_res_corner():
+    lines = "\n".join(simulate.model_lines(simulate.corners()["sf_cold"], mismatch=True))
+    assert "parameters_fet_sf.spice" in lines
+    assert "parameters_res_nom.spice" in lines
+    assert "rescap/res_typical__cap_typical.spice" in lines
+    assert ".param MC_MM_SWITCH=1" in lines

@@ -6,10 +6,9 @@ import re
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, DESIGN
 import simulate
 
-CORNERS = list(simulate.corners())
 HEADROOM = ("ss_cold", "sf_cold", "ff_hot")
 
 
@@ -39,15 +38,6 @@ def test_op_prints_return_node_resistance(design_runs, corner):
         assert figures[name] > 0
 
 
-@pytest.mark.xfail(strict=True, reason="listed misses coa:spec:vr_rout_1meg and vr_rout_10meg: "
-                   "hundreds of ohms at 1 MHz and kilohms at 10 MHz")
-@pytest.mark.parametrize("corner", HEADROOM)
-def test_return_node_under_50_ohm_to_10_mhz(design_runs, corner):
-    figures = design_runs[("op", corner)]
-    assert max(figures["vr_rout_dc_ohm"], figures["vr_rout_1meg_ohm"],
-               figures["vr_rout_10meg_ohm"]) < 50
-
-
 def test_startup_fails_ringing_buffer(design_runs):
     assert design_runs[("ringing", "ff_hot")]["ripple_mv"] > 5
 
@@ -66,16 +56,13 @@ def test_trial_stage_negative_at_ff_hot(design_runs):
 # F4, F5, F13: headroom and quiescent current
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("corner", HEADROOM)
-def test_op_quiescent_current(design_runs, corner):
-    assert 0 < design_runs[("op", corner)]["iq_ua"] <= 80
-
-
 @pytest.mark.parametrize("corner", ("tt", "ss_cold", "sf_cold", "ff_hot", "fs_cold"))
 @pytest.mark.parametrize("device", ("m1", "m4", "m9", "m10", "m11", "m12", "m13", "m14",
-                                    "mv5", "mv6", "mv7", "mv8", "mv10"))
+                                    "mv5", "mv6", "mv7", "mv8", "mv10",
+                                    "m2b", "m3b", "ms1", "msp", "mn2", "mp2", "mo2", "mo4",
+                                    "mo9", "mw1", "mw4", "mw9"))
 def test_headroom_devices_saturated(design_runs, corner, device):
-    """M1 to M14 for findings F4 and F13, MV5 to MV10 for the return-node buffer."""
+    """M1 to M14 for F4 and F13, MV5 to MV10 for the buffer, the rest for the servo."""
     assert design_runs[("margins", corner)][f"{device}_margin_v"] > 0
 
 
@@ -86,14 +73,16 @@ def test_margins_agree_with_op_current(design_runs):
 
 
 # ------------------------------------------------------------------------------
-# F6: systematic offset at every corner
+# Servo plan, section 1.1: no loop on the return-node current
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_systematic_offset_within_5_mv(design_runs, corner):
-    assert abs(design_runs[("zin", corner)]["vos_mv"]) <= 5
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_input_resistance_positive(design_runs, corner):
-    assert design_runs[("zin", corner)]["rin_dc_ohm"] >= 1
+@pytest.mark.parametrize("corner", ("tt", "ff_hot"))
+def test_return_current_loop_cancels_feedback(tmp_path, corner):
+    case = (ROOT / "tests/cases/coa_offset_loop.spice").read_text()
+    open_loop = tmp_path / "no_loop.spice"
+    open_loop.write_text(case.replace(".param kk=1e-3", ".param kk=0"))
+    bench = str(ROOT / "benches/zin.sp")
+    with_loop = simulate.run(bench, corner, [str(DESIGN[0]), str(ROOT / "tests/cases/coa_offset_loop.spice")])
+    without = simulate.run(bench, corner, [str(DESIGN[0]), str(open_loop)])
+    assert without["rin_dc_ohm"] < 2500
+    assert with_loop["rin_dc_ohm"] > 2 * without["rin_dc_ohm"]

@@ -13,7 +13,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+MODELS = ["global", "fet", "bjt", "diodes", "resistors", "capacitors"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
@@ -35,12 +36,30 @@ def corners(limits=ROOT / "signoff/coa.limits.toml"):
 # Deck assembly
 # ------------------------------------------------------------------------------
 
+# The kit's sections tie resistors and capacitors to the typical corner, so
+# the models are assembled from its parts, with the res and cap corner of
+# the limits file, as the sign-off does.
+def model_lines(corner, mismatch=False):
+    process = corner["process"]
+    res = corner.get("res", "nom")
+    cap = corner.get("cap", "nom")
+    rescap = "res_typical__cap_typical" if (res, cap) == ("nom", "nom") else f"res_{res}__cap_{cap}"
+    lines = [f".param MC_MM_SWITCH={int(mismatch)}", ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    files = [f"continuous/parameters_fet_{process}.spice",
+             f"continuous/parameters_res_{res}.spice",
+             f"continuous/parameters_cap_{cap}.spice"]
+    files += [f"continuous/models_{name}.spice" for name in MODELS]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
+    return lines + [f".include {COMBINED / name}" for name in files]
+
+
 def assemble(deck, corner, netlists, seed=None, models=True):
     text = Path(deck).read_text().splitlines()
-    section = corner["process"] + ("_mm" if seed is not None else "")
     head = [text[0]]
     if models:
-        head.append(f".lib {LIBRARY} {section}")
+        head += model_lines(corner, mismatch=seed is not None)
     head += [f".temp {corner['temp']}",
              f".param vdd={corner['vdd']}"]
     if seed is not None:

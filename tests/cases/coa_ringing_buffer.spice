@@ -4,7 +4,8 @@
 
 * The schematic of coa at commit 178096c, kept as it was: without the snubber
 * on vr it rings at ff_hot with 2 pF at in, so the startup bench must fail it.
-* It is a test case and is never signed off.
+* It is a test case and is never signed off. The well nets wp and wn, which
+* the startup bench probes, are tied to the rails here.
 
 .subckt coa vdd vss in outp outn ibias vref
 
@@ -110,5 +111,8 @@ XCX   x     vr    sky130_fd_pr__cap_mim_m3_1  W=5   L=5   m=1
 * ------------------------------------------------------------------------------
 
 XGM   vdd   vss   z   vcm outp outn ibg  coa_gm
+
+rwp   wp    vdd   1k
+rwn   wn    vss   1k
 
 .ends coa

@@ -44,6 +44,30 @@ let mv8_margin_v = abs(@m.xdut.xmv8.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.
 echo "mv8_margin_v = $&mv8_margin_v"
 let mv10_margin_v = abs(@m.xdut.xmv10.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmv10.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 echo "mv10_margin_v = $&mv10_margin_v"
+let m2b_margin_v = abs(@m.xdut.xm2b.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm2b.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+echo "m2b_margin_v = $&m2b_margin_v"
+let m3b_margin_v = abs(@m.xdut.xm3b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm3b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "m3b_margin_v = $&m3b_margin_v"
+let ms1_margin_v = abs(@m.xdut.xms1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xms1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "ms1_margin_v = $&ms1_margin_v"
+let msp_margin_v = abs(@m.xdut.xmsp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmsp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+echo "msp_margin_v = $&msp_margin_v"
+let mn2_margin_v = abs(@m.xdut.xmn2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmn2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+echo "mn2_margin_v = $&mn2_margin_v"
+let mp2_margin_v = abs(@m.xdut.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "mp2_margin_v = $&mp2_margin_v"
+let mo2_margin_v = abs(@m.xdut.xmo2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmo2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+echo "mo2_margin_v = $&mo2_margin_v"
+let mo4_margin_v = abs(@m.xdut.xmo4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmo4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "mo4_margin_v = $&mo4_margin_v"
+let mo9_margin_v = abs(@m.xdut.xmo9.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmo9.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+echo "mo9_margin_v = $&mo9_margin_v"
+let mw1_margin_v = abs(@m.xdut.xmw1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmw1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+echo "mw1_margin_v = $&mw1_margin_v"
+let mw4_margin_v = abs(@m.xdut.xmw4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmw4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "mw4_margin_v = $&mw4_margin_v"
+let mw9_margin_v = abs(@m.xdut.xmw9.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmw9.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+echo "mw9_margin_v = $&mw9_margin_v"
 let iq_ua = -i(vdd)*1e6
 echo "iq_ua = $&iq_ua"
 .endc
