@@ -28,6 +28,7 @@ let m7_vds_v   = v(in) - v(xdut.d7)
 let vref_v     = v(vref)
 let wp_fb_v    = v(vdd) - v(xdut.wp)
 let wn_fb_v    = v(xdut.wn)
+let servo_drive_v = v(xdut.sv) - v(xdut.vr)
 echo "iq_ua = $&iq_ua"
 echo "m1_vds_v = $&m1_vds_v"
 echo "m4_vds_v = $&m4_vds_v"
@@ -43,6 +44,8 @@ echo "wn_fb_v = $&wn_fb_v"
 * each well bias again under one name, for the servo_range row
 echo "servo_fb_v = $&wp_fb_v"
 echo "servo_fb_v = $&wn_fb_v"
+* input of the well driver's pair, which saturates near 0.2 V either way
+echo "servo_drive_v = $&servo_drive_v"
 ac dec 10 1 10meg
 let zvr = mag(v(xdut.vr))
 meas ac vr_rout_dc_ohm find zvr at=1

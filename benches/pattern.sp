@@ -8,11 +8,13 @@
 * and well biases are read at 9 us and at 115 us, after the follower has
 * settled but not the servo.
 *
-* xb is the zin bench with its servo integrator node sv held by a source.
-* rin at 1 Hz is taken with sv at the value xa had before the pattern and at
-* the value it had after it, so the difference is the pattern's alone.
+* xb is the zin bench. Through the transient its servo runs free, because
+* the source that will hold its integrator node sv sits behind 1 Tohm; the
+* resistor then drops to 1 ohm, and rin at 1 Hz is taken with sv at the value
+* xa had before the pattern and at the value it had after it, so the
+* difference is the pattern's alone.
 
-.param svhold=0.7
+.param svhold=0.7 rhold=1e12
 
 vdd   vdd 0 {vdd}
 iref1 iba 0 1u
@@ -36,7 +38,8 @@ lfb   onb inb 1e9
 cfb   onb 0 1
 eb    opb 0 refb 0 1
 ib    0 inb dc 0 ac 1
-vhold xb.sv 0 {svhold}
+vhold hold 0 {svhold}
+rhold hold xb.sv {rhold}
 
 .control
 tran 20n 115u
@@ -62,6 +65,7 @@ echo "wn_shift_mv = $&wn_shift_mv"
 set before = "$&sv_before"
 set after = "$&sv_after"
 
+alterparam rhold = 1
 alterparam svhold = $before
 reset
 op

@@ -31,10 +31,12 @@ if {[catch {coa::read_spice [lmap cell $cells {file join $design_dir $cell.spice
 
 set layouts [dict create]
 foreach cell $cells {
-    set table {}
+    set table   {}
+    set classes {}
     if {[info exists placement($cell)]} {set table $placement($cell)}
-    if {[catch {coa::build_cell $cell $circuits $layouts $table $supply_net \
-            $ground_net} layout]} {
+    if {[info exists net_classes($cell)]} {set classes $net_classes($cell)}
+    if {[catch {coa::build_cell $cell $circuits $layouts $table $classes \
+            $supply_net $ground_net} layout]} {
         puts stderr $layout
         exit 1
     }

@@ -17,6 +17,32 @@ set supply_net  vdd
 set ground_net  vss
 
 # ------------------------------------------------------------------------------
+# Net classes
+# ------------------------------------------------------------------------------
+
+# The transimpedance node swings about a million volts per ampere of input
+# and the signal path some thousands, while the servo, the reference and the
+# buffer's level servo hold slow nets. Wiring between these classes closes
+# slow loops around the amplifier, and wiring between the two hold loops and
+# the integrator couples their loops, so a ground track or trunk runs between
+# any two classes. The cascode gates are held by weak diodes and follow the
+# cascode sources through the gates of M15 and M16, so they are kept off the
+# other biases. Swinging tracks come lowest, which keeps their columns short
+# where one device joins two classes.
+set net_classes(coa) {
+    transimpedance  {z cc}
+    cascode         {pcas ncas}
+    signal          {s15 s16 g5 g7 d5 d7 m sn sp wp wn in outn outp x y}
+    common          *
+    hold_n          {sg n1 nt}
+    hold_p          {sq p1 pt}
+    integrator      {sv sr so o1 o2 o3}
+    well_driver     {wd wq wa wb}
+    reference       {vref ra rb}
+    level_servo     {xa va tv}
+}
+
+# ------------------------------------------------------------------------------
 # Output stage
 # ------------------------------------------------------------------------------
 
@@ -32,14 +58,20 @@ set placement(coa_gm) {
 # Amplifier
 # ------------------------------------------------------------------------------
 
+# The reference, the level servo, the well driver and the integrator fill the
+# lower rows, the hold loops with their Miller capacitors sit above them, and
+# the p-mirror, input and n-mirror rows follow, so the hold loops reach g5,
+# g7, sn and sp over one or two channels. The output stage is on top, where
+# the port pins are.
 set placement(coa) {
-    {GM    CC   CWP  CWN  MB4  MB6  RRA  RRB  MB1  MB2  MB5  MB7  MB9  MRB1}
-    {MW3   MW4  MW7  MO3  MO4  MO6  MO7  MS2  MS1  MN3  MN4  MP5  MP1  MP2}
-    {MCS   MO9  MO8  MO5  MO1  MO2  MS3  MP4  MP3  MSP  MW8  MW9  RP   RN
-     MW5   MW1  RW   MW2  MW6  MN5  MN1  MN2}
-    {MV1   MV2  MV3  MCV  MB3  MB8  MB10 MRA3 MRB3 M4   M16  M17  M13:7
-     MD11  M12  M14  MD12 M13:7}
-    {MRB2  MCR  RS   MV10 MV9  MV8  MV11 MV7  MV6  MD5  M2   M2B  M5   M6
-     MD6   MD7  M3   M3B  M7   M8   MD8}
-    {MV4   MV5  MRA1 M1   M15  MRA2 M10:7     MD9  M9   M11  MD10 M10:7}
+    {MV1   MV2  MV3  MCV  MRA3 MRB3 RRA  RRB  MV4  MV5  MRA1 MRB1 MRA2 MRB2}
+    {MW3   MW4  MW7  MW8  MW9  RP   RN   MW5  MW1  RW   MW2  MW6  CWP  CWN}
+    {MCS   MO9  MO8  MO5  MO1  MO2  MS3  MO3  MO4  MO6  MO7  MS2}
+    {RS    MCR  XCHN MS1  MN4  MN3  MN1  MN2  MN5  MP3  MP4  MSP  MP5  MP1
+     MP2   XCHP}
+    {M15   M1   M10:7     MD9  M9   M11  MD10 M10:7}
+    {MV10  MV9  MV8  MV11 MV7  MV6  MD5  M2   M2B  M5   M6   MD6  MD7  M3
+     M3B   M7   M8   MD8}
+    {M16   M17  M4   M13:7     MD11 M12  M14  MD12 M13:7}
+    {MB1   MB2  MB5  MB7  MB9  MB4  MB6  MB3  MB8  MB10 CC   GM}
 }

@@ -182,6 +182,12 @@ proc coa::mos_element {device} {
         if {$j % 2 == 0} {lappend drains $x} else {lappend sources $x}
     }
 
+    # one finger: drain and source columns over their strips, off the gate
+    if {$total == 1} {
+        set drain_column  [expr {min($drain_column, [lindex $drains 0])}]
+        set source_column [expr {max($source_column, [lindex $sources 0])}]
+    }
+
     # gate bar
     set gate_y   [expr {$py0 + $dy + $pad}]
     set gate_top [expr {max($py1 + $dy, $py0 + $dy + 2 * $pad)}]

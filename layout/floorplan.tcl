@@ -212,6 +212,8 @@ proc coa::arrange {cell circuits table supply ground} {
 # Well groups
 # ------------------------------------------------------------------------------
 
+# Elements hang from the top of their group, and groups from the top of their
+# row, so a short device beside a tall one keeps short columns to the channel.
 proc coa::build_group {key elements supply} {
     variable strap_pitch
     variable ring_margin
@@ -226,10 +228,13 @@ proc coa::build_group {key elements supply} {
     set high -1000000
     set names {}
     foreach element $elements {
-        lappend ops {*}[shift [dict get $element ops] $x 0]
-        lappend straps {*}[shift_straps [dict get $element straps] $x 0]
-        set low  [expr {min($low, [dict get $element low])}]
         set high [expr {max($high, [dict get $element high])}]
+    }
+    foreach element $elements {
+        set dy [expr {$high - [dict get $element high]}]
+        lappend ops {*}[shift [dict get $element ops] $x $dy]
+        lappend straps {*}[shift_straps [dict get $element straps] $x $dy]
+        set low [expr {min($low, [dict get $element low] + $dy)}]
         set x [expr {$x + [dict get $element width]}]
         lappend names [dict get $element name]
     }
@@ -330,20 +335,26 @@ proc coa::build_row {devices circuits layouts supply ground} {
     set previous {}
     set low  1000000
     set high -1000000
+    set built {}
     foreach entry $groups {
         lassign $entry key elements parts
         set group [build_group $key $elements $supply]
+        set high [expr {max($high, [lindex [dict get $group bbox] 3])}]
+        lappend built [list $key $parts $group]
+    }
+    foreach entry $built {
+        lassign $entry key parts group
         set kind [dict get $group kind]
         lassign [dict get $group bbox] g0 g1 g2 g3
         if {[llength $previous]} {
             set cursor [expr {$cursor + [spacing $previous [list $kind]]}]
         }
         set dx [expr {$cursor - $g0}]
-        lappend ops {*}[shift [dict get $group ops] $dx 0]
-        lappend straps {*}[shift_straps [dict get $group straps] $dx 0]
+        set dy [expr {$high - $g3}]
+        lappend ops {*}[shift [dict get $group ops] $dx $dy]
+        lappend straps {*}[shift_straps [dict get $group straps] $dx $dy]
         set cursor [expr {$g2 + $dx}]
-        set low  [expr {min($low, $g1)}]
-        set high [expr {max($high, $g3)}]
+        set low [expr {min($low, $g1 + $dy)}]
         set previous [list $kind]
         lappend kinds $kind
         lappend keys $key
@@ -355,13 +366,59 @@ proc coa::build_row {devices circuits layouts supply ground} {
 }
 
 # ------------------------------------------------------------------------------
+# Net classes
+# ------------------------------------------------------------------------------
+
+# The class table names nets that must not lie beside nets of another class,
+# and lists the classes in the order of their tracks, bottom to top, and of
+# their trunks, left to right. The nets it does not name (supplies, biases)
+# go to the class written as *, or to a first class of their own.
+proc coa::net_groups {nets classes} {
+    set common 0
+    set k 1
+    foreach {class members} $classes {
+        if {$members eq "*"} {set common $k}
+        incr k
+    }
+    set groups [lrepeat $k {}]
+    foreach net $nets {
+        set group $common
+        set k 1
+        foreach {class members} $classes {
+            if {$members ne "*" && [lsearch -exact $members $net] >= 0} {
+                set group $k
+                break
+            }
+            incr k
+        }
+        lset groups $group [concat [lindex $groups $group] [list $net]]
+    }
+    return $groups
+}
+
+# Groups laid side by side, with an empty name for the ground shield that
+# goes between two groups.
+proc coa::shielded {groups} {
+    set order {}
+    foreach group $groups {
+        if {[llength $group] == 0} continue
+        if {[llength $order]} {lappend order ""}
+        lappend order {*}$group
+    }
+    return $order
+}
+
+# ------------------------------------------------------------------------------
 # Channels and trunks
 # ------------------------------------------------------------------------------
 
-# Rows are stacked with a routing channel above each. Every terminal column
-# rises on metal3 to a metal2 track of its net in the channel above its row;
-# nets that span channels, and all ports, meet on metal3 trunks at the right.
-proc coa::route {rows ports} {
+# Rows are stacked with a routing channel above each, and end flush at the
+# right. Every terminal column rises on metal3 to a metal2 track of its net
+# in the channel above its row; nets that span channels, and all ports, meet
+# on metal3 trunks at the right. Tracks and trunks are grouped by net class,
+# with a ground shield between two groups: a track across the channel, or a
+# trunk over the whole field, tied to the ground tracks it crosses.
+proc coa::route {rows ports classes ground} {
     variable pad
     variable strap_pitch
     variable track_pitch
@@ -372,21 +429,26 @@ proc coa::route {rows ports} {
     set channels {}
     set cursor 0
     set width 0
+    foreach row $rows {
+        set width [expr {max($width, [lindex [dict get $row bbox] 2])}]
+    }
     set count [llength $rows]
     for {set r 0} {$r < $count} {incr r} {
         set row [lindex $rows $r]
         lassign [dict get $row bbox] x0 y0 x1 y1
+        set dx [expr {$width - $x1}]
         set dy [expr {$cursor - $y0}]
-        lappend ops {*}[shift [dict get $row ops] 0 $dy]
-        set straps [shift_straps [dict get $row straps] 0 $dy]
+        lappend ops {*}[shift [dict get $row ops] $dx $dy]
+        set straps [shift_straps [dict get $row straps] $dx $dy]
         set top [expr {$y1 + $dy}]
-        set width [expr {max($width, $x1)}]
 
         set nets [lsort -unique [lmap strap $straps {lindex $strap 0}]]
         set tracks [dict create]
+        set shields {}
         set k 0
-        foreach net $nets {
-            dict set tracks $net [expr {$top + $track_lift + $k * $track_pitch}]
+        foreach net [shielded [net_groups $nets $classes]] {
+            set ty [expr {$top + $track_lift + $k * $track_pitch}]
+            if {$net eq ""} {lappend shields $ty} else {dict set tracks $net $ty}
             incr k
         }
         set ceiling [expr {$top + $track_lift + max($k - 1, 0) * $track_pitch + $pad + 100}]
@@ -395,7 +457,7 @@ proc coa::route {rows ports} {
             set ceiling [expr {max($ceiling, $top + [spacing [dict get $row kinds] \
                 [dict get $next kinds]])}]
         }
-        lappend channels [dict create straps $straps tracks $tracks]
+        lappend channels [dict create straps $straps tracks $tracks shields $shields]
         set cursor $ceiling
     }
     set height $cursor
@@ -405,22 +467,27 @@ proc coa::route {rows ports} {
     foreach channel $channels {
         foreach net [dict keys [dict get $channel tracks]] {dict incr seen $net}
     }
-    set trunks {}
-    foreach net $ports {lappend trunks $net}
+    set trunks $ports
     foreach net [lsort [dict keys $seen]] {
         if {[dict get $seen $net] > 1 && [lsearch $trunks $net] < 0} {
             lappend trunks $net
         }
     }
     set trunk_x [dict create]
+    set shield_x {}
     set k 0
-    foreach net $trunks {
-        dict set trunk_x $net [expr {$width + $trunk_gap + $pad + $k * $strap_pitch}]
+    foreach net [shielded [net_groups $trunks $classes]] {
+        set tx [expr {$width + $trunk_gap + $pad + $k * $strap_pitch}]
+        if {$net eq ""} {lappend shield_x $tx} else {dict set trunk_x $net $tx}
         incr k
     }
+    if {[llength $shield_x] && ![dict exists $trunk_x $ground]} {
+        error "layout: shields need a trunk of $ground"
+    }
 
-    # straps and tracks
+    # straps, tracks and shields
     set spans [dict create]
+    set grounded 0
     foreach channel $channels {
         set tracks [dict get $channel tracks]
         set columns [dict create]
@@ -432,22 +499,45 @@ proc coa::route {rows ports} {
             lappend ops [rect via2 $x $ty 28]
             dict lappend columns $net $x
         }
+        set reach {}
         dict for {net ty} $tracks {
             set xs [dict get $columns $net]
+            lappend reach {*}$xs
+            set taps {}
             if {[dict exists $trunk_x $net]} {
-                set tx [dict get $trunk_x $net]
+                lappend taps [dict get $trunk_x $net]
+                dict lappend spans $net $ty
+            }
+            if {$net eq $ground} {
+                lappend taps {*}$shield_x
+                incr grounded [llength $shield_x]
+            }
+            foreach tx $taps {
                 lappend xs $tx
                 lappend ops [rect via2 $tx $ty 28]
-                dict lappend spans $net $ty
             }
             set left  [expr {[tcl::mathfunc::min {*}$xs] - $pad}]
             set right [expr {max([tcl::mathfunc::max {*}$xs] + $pad, $left + 200)}]
             lappend ops [list paint m2 $left [expr {$ty - $pad}] $right [expr {$ty + $pad}]]
         }
+
+        # shields run from the first column to the last trunk
+        foreach ty [dict get $channel shields] {
+            set taps [list [dict get $trunk_x $ground] {*}$shield_x]
+            set left  [expr {[tcl::mathfunc::min {*}$reach] - $pad}]
+            set right [expr {[tcl::mathfunc::max {*}[dict values $trunk_x] {*}$shield_x] + $pad}]
+            lappend ops [list paint m2 $left [expr {$ty - $pad}] $right [expr {$ty + $pad}]]
+            foreach tx $taps {lappend ops [rect via2 $tx $ty 28]}
+            dict lappend spans $ground $ty
+            incr grounded
+        }
+    }
+    if {[llength $shield_x] && !$grounded} {
+        error "layout: the shield trunks meet no track of $ground"
     }
 
     set pins [dict create]
-    foreach net $trunks {
+    foreach net [dict keys $trunk_x] {
         set tx [dict get $trunk_x $net]
         set ys [expr {[dict exists $spans $net] ? [dict get $spans $net] : {}}]
         set is_port [expr {[lsearch $ports $net] >= 0}]
@@ -460,6 +550,18 @@ proc coa::route {rows ports} {
         lappend ops [list paint m3 [expr {$tx - $pad}] $bottom [expr {$tx + $pad}] $upper]
         if {$is_port} {dict set pins $net [list $tx $height]}
     }
+
+    # shield trunks over the whole field of tracks
+    set levels {}
+    foreach channel $channels {
+        lappend levels {*}[dict values [dict get $channel tracks]] \
+            {*}[dict get $channel shields]
+    }
+    foreach tx $shield_x {
+        lappend ops [list paint m3 [expr {$tx - $pad}] \
+            [expr {[tcl::mathfunc::min {*}$levels] - $pad}] [expr {$tx + $pad}] \
+            [expr {[tcl::mathfunc::max {*}$levels] + $pad}]]
+    }
     return [dict create ops $ops pins $pins]
 }
 
@@ -467,7 +569,7 @@ proc coa::route {rows ports} {
 # Cells
 # ------------------------------------------------------------------------------
 
-proc coa::build_cell {cell circuits layouts table supply ground} {
+proc coa::build_cell {cell circuits layouts table classes supply ground} {
     if {![dict exists $circuits $cell]} {error "layout: no subcircuit $cell"}
     set ports [dict get $circuits $cell ports]
 
@@ -476,7 +578,7 @@ proc coa::build_cell {cell circuits layouts table supply ground} {
         lappend rows [build_row $devices $circuits $layouts $supply $ground]
     }
     check_wells $cell $rows $supply $ground
-    set routed [route $rows $ports]
+    set routed [route $rows $ports $classes $ground]
     set bbox [emit $cell [dict get $routed ops] [dict get $routed pins] $ports]
 
     set number 0

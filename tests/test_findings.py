@@ -86,3 +86,17 @@ def test_return_current_loop_cancels_feedback(tmp_path, corner):
     without = simulate.run(bench, corner, [str(DESIGN[0]), str(open_loop)])
     assert without["rin_dc_ohm"] < 2500
     assert with_loop["rin_dc_ohm"] > 2 * without["rin_dc_ohm"]
+
+
+# ------------------------------------------------------------------------------
+# S5: current budget of the servo
+# ------------------------------------------------------------------------------
+
+def test_servo_budget(design_runs):
+    assert design_runs[("budget", "tt")]["servo_ua"] <= 3
+    assert design_runs[("budget", "ff_hot")]["servo_ua"] <= 4
+
+
+def test_servo_reference_by_hand(design_runs):
+    """MS3 is 5.5 um against the 10 um diode MB3 that carries the 1 uA reference."""
+    assert design_runs[("budget", "tt")]["xms3_ua"] == pytest.approx(0.55, rel=0.1)

@@ -98,3 +98,37 @@ def test_missing_netlist_fails(tmp_path):
 def test_blackman_error_sign():
     assert loopgain.blackman_error({"rin_blackman_ohm": 110, "rin_ohm": 100}) == pytest.approx(0.1)
     assert loopgain.blackman_error({"rin_blackman_ohm": 90, "rin_ohm": 100}) == pytest.approx(-0.1)
+
+
+# ------------------------------------------------------------------------------
+# Broken extracted netlist, fingers found by their well
+# ------------------------------------------------------------------------------
+
+EXTRACTED = """.subckt coa vdd vss in outp outn ibias vref
+X0 g5 d5 vdd wp pfet w=4 l=0.5
+X1 vdd d5 g5 wp pfet w=4 l=0.5
+X2 g7 d7 vss wn nfet w=2 l=1
+X3 g5 g5 vr vr nfet w=10 l=1
+C0 g5 vss 1f
+.ends coa
+"""
+
+
+def test_break_by_bulk_takes_either_end():
+    text = loopgain.break_by_bulk(EXTRACTED)
+    assert text.splitlines()[0].endswith("vref g5 g5_ret g7 g7_ret")
+    assert "X0 g5_ret d5 vdd wp pfet w=4 l=0.5" in text
+    assert "X1 vdd d5 g5_ret wp pfet w=4 l=0.5" in text
+    assert "X2 g7_ret d7 vss wn nfet w=2 l=1" in text
+    assert "X3 g5 g5 vr vr nfet w=10 l=1" in text
+    assert "C0 g5 vss 1f" in text
+
+
+def test_break_by_bulk_missing_well_fails():
+    with pytest.raises(loopgain.LoopBreakError, match="no transistor in well wn"):
+        loopgain.break_by_bulk(EXTRACTED.replace(" wn ", " vss "))
+
+
+def test_break_by_bulk_both_ends_fail():
+    with pytest.raises(loopgain.LoopBreakError, match="2 terminals on g5"):
+        loopgain.break_by_bulk(EXTRACTED.replace("X0 g5 d5 vdd wp", "X0 g5 d5 g5 wp"))

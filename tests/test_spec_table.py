@@ -54,3 +54,29 @@ def test_wrong_header_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(spec_table.TableError, match="missing file"):
         spec_table.read_values(tmp_path / "none.csv")
+
+
+def test_table_shows_earlier_run(tmp_path):
+    now = write(tmp_path, HEADER + full("iq", "uA", [1, 2, 3, 4, 5, 6, 7]))
+    earlier = tmp_path / "before.csv"
+    earlier.write_text(HEADER + full("iq", "uA", [9, 9, 9, 9, 9, 9, 9]))
+    body = spec_table.corner_table(spec_table.read_values(now), ["iq"],
+                                   spec_table.read_values(earlier))
+    assert "     - 9 / 1" in body and "     - 9 / 7" in body
+
+
+def test_table_marks_new_row(tmp_path):
+    now = write(tmp_path, HEADER + full("servo", "V", [1, 2, 3, 4, 5, 6, 7]))
+    earlier = tmp_path / "before.csv"
+    earlier.write_text(HEADER + full("iq", "uA", [9, 9, 9, 9, 9, 9, 9]))
+    body = spec_table.corner_table(spec_table.read_values(now), ["servo"],
+                                   spec_table.read_values(earlier))
+    assert "     - new / 1" in body
+
+
+def test_garbled_earlier_run_fails(tmp_path):
+    now = write(tmp_path, HEADER + full("iq", "uA", [1, 2, 3, 4, 5, 6, 7]))
+    earlier = tmp_path / "before.csv"
+    earlier.write_text("garbled\n")
+    assert spec_table.main([str(now), "--rows", "iq", "--run", "r",
+                            "--before", str(earlier), "--before-run", "b"]) == 1

@@ -69,10 +69,19 @@ def assemble(deck, corner, netlists, seed=None, models=True):
 
 
 def run(deck, corner_name, netlists, seed=None, folder=None, timeout=600, models=True):
-    table = corners()
-    if corner_name not in table:
-        raise SimulationError(f"unknown corner {corner_name}")
-    corner = table[corner_name]
+    """Run a deck at a locked corner, named, or at a point given as a dict of
+    process, vdd and temp, with res and cap where they are not nominal."""
+    if isinstance(corner_name, dict):
+        corner = corner_name
+        missing = {"process", "vdd", "temp"} - set(corner)
+        if missing:
+            raise SimulationError(f"corner lacks {', '.join(sorted(missing))}")
+        corner_name = corner.get("name", f"{corner['process']}_{corner['vdd']}v_{corner['temp']}c")
+    else:
+        table = corners()
+        if corner_name not in table:
+            raise SimulationError(f"unknown corner {corner_name}")
+        corner = table[corner_name]
     for path in [deck, *netlists]:
         if not Path(path).is_file():
             raise SimulationError(f"missing file {path}")
@@ -80,6 +89,9 @@ def run(deck, corner_name, netlists, seed=None, folder=None, timeout=600, models
     folder = Path(folder or tempfile.mkdtemp(prefix=f"sim_{corner_name}_"))
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(assemble(deck, corner, netlists, seed, models))
+    # ngspice starts two OpenMP threads unless told otherwise, whatever
+    # OMP_NUM_THREADS says; it reads .spiceinit from its working folder.
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,

@@ -2,7 +2,7 @@
 
 Recamp is a current-mode read amplifier for a two-transistor gain-cell eDRAM column on the SKY130 process, run from a single 1.3 V supply. The amplifier `coa` is the current-mode operational amplifier of "High CMRR Current Mode Operational Amplifier with a Novel Class AB Input Stage" (Altun and Kuntman), reconstructed from the paper's equations and moved from ±1.5 V to 1.3 V. Its output transconductance stage is the cell `coa_gm`.
 
-The first cut is drawn with hand sizes. A gm/ID sizer, the array compiler and the views (LEF, Verilog-A, datasheet) follow in later work.
+The amplifier is drawn with hand sizes. A loop-gain servo forward-biases the wells of its two feedback mirrors to hold the input resistance at every corner (doc/coa_servo.rst). A gm/ID sizer, the array compiler and the views (LEF, Verilog-A, datasheet) follow in later work.
 
 ## 1. Fresh machine
 
@@ -29,8 +29,8 @@ The folders of the project are listed below.
 |---|---|
 | design/coa/ | schematic netlists of `coa` and `coa_gm` |
 | layout/ | Magic Tcl scripts that draw the layout from the netlists |
-| benches/ | ngspice decks that signoff runs at every corner |
+| benches/ | ngspice decks that signoff runs at every corner, and the loop-break deck of the schematic |
 | signoff/ | sign-off configuration, locked limits, open items |
-| tools/ | the bench runner used by the tests, the figure table of the reports |
+| tools/ | the bench runner used by the tests, the loop-break gains (`make gloop`), the figure table of the reports |
 | tests/ | unit tests, own cases in tests/cases |
-| doc/ | first-cut report and design review |
+| doc/ | servo and first-cut reports, the servo plan note, design review |
