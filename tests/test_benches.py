@@ -100,6 +100,10 @@ def test_op_well_biases_by_side():
     assert figures["wn_fb_v"] == pytest.approx(0.2, rel=1e-6)
 
 
+def test_op_servo_drive_sign():
+    assert ideal("op.sp", "ideal_tank.spice")["servo_drive_v"] == pytest.approx(0.05, rel=1e-6)
+
+
 # ------------------------------------------------------------------------------
 # The runner refuses what it cannot judge
 # ------------------------------------------------------------------------------
@@ -169,3 +173,34 @@ def test_models_typical_without_res_corner():
     assert "parameters_res_nom.spice" in lines
     assert "rescap/res_typical__cap_typical.spice" in lines
     assert ".param MC_MM_SWITCH=1" in lines
+
+
+# ------------------------------------------------------------------------------
+# Simulator settings as the sign-off sets them
+# ------------------------------------------------------------------------------
+
+def test_settings_follow_the_signoff_configuration():
+    init, options = simulate.spice_settings()
+    assert init[0] == "set ngbehavior=hsa"
+    assert "set num_threads=1" in init
+    assert options == "noopiter"
+    deck = simulate.assemble(ROOT / "benches/zin.sp", simulate.corners()["tt"], [], seed=3)
+    assert ".option noopiter" in deck and ".option seed=3" in deck
+
+
+def test_settings_from_another_configuration(tmp_path):
+    config = tmp_path / "other.toml"
+    config.write_text('[spice]\ninit = ["set num_threads=2"]\n')
+    assert simulate.spice_settings(config) == (["set ngbehavior=hsa", "set num_threads=2"], "")
+
+
+def test_settings_missing_configuration_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        simulate.spice_settings(tmp_path / "missing.toml")
+
+
+def test_settings_garbled_configuration_fails(tmp_path):
+    config = tmp_path / "garbled.toml"
+    config.write_text("[spice\ninit = \n")
+    with pytest.raises(Exception):
+        simulate.spice_settings(config)

@@ -55,6 +55,18 @@ def model_lines(corner, mismatch=False):
     return lines + [f".include {COMBINED / name}" for name in files]
 
 
+# The simulator settings of signoff/coa.toml, with the compatibility mode
+# that the sign-off sets for this kit: the mode changes how the kit's
+# mismatch draws are made, so a sample here is the sign-off's sample.
+KIT_INIT = ["set ngbehavior=hsa"]
+
+
+def spice_settings(config=ROOT / "signoff/coa.toml"):
+    with open(config, "rb") as handle:
+        spice = tomllib.load(handle).get("spice", {})
+    return KIT_INIT + list(spice.get("init", [])), spice.get("options", "")
+
+
 def assemble(deck, corner, netlists, seed=None, models=True):
     text = Path(deck).read_text().splitlines()
     head = [text[0]]
@@ -62,6 +74,9 @@ def assemble(deck, corner, netlists, seed=None, models=True):
         head += model_lines(corner, mismatch=seed is not None)
     head += [f".temp {corner['temp']}",
              f".param vdd={corner['vdd']}"]
+    options = spice_settings()[1]
+    if options:
+        head.append(f".option {options}")
     if seed is not None:
         head.append(f".option seed={seed}")
     head += [f".include {Path(n).resolve()}" for n in netlists]
@@ -91,7 +106,7 @@ def run(deck, corner_name, netlists, seed=None, folder=None, timeout=600, models
     (folder / "deck.sp").write_text(assemble(deck, corner, netlists, seed, models))
     # ngspice starts two OpenMP threads unless told otherwise, whatever
     # OMP_NUM_THREADS says; it reads .spiceinit from its working folder.
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text("".join(line + "\n" for line in spice_settings()[0]))
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,

@@ -6,7 +6,7 @@
 * is 100 and the largest magnitude, 2100 ohm, lies inside the band. outp
 * pushes out 1 A per volt at in, so ai_db is 40. It draws 100 uA from vdd
 * through 13 kohm at 1.3 V. Its wells sit 0.1 V below vdd (wp) and 0.2 V above
-* vss (wn).
+* vss (wn); its servo input sv sits 50 mV above the return node vr.
 
 .subckt coa vdd vss in outp outn ibias vref
 vref  vref vss 0.6
@@ -26,4 +26,5 @@ rd5   d5   vss  1meg
 rd7   d7   vss  1meg
 vwp   vdd  wp   0.1
 vwn   wn   vss  0.2
+vsv   sv   vr   0.05
 .ends coa
