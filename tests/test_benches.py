@@ -183,9 +183,9 @@ def test_settings_follow_the_signoff_configuration():
     init, options = simulate.spice_settings()
     assert init[0] == "set ngbehavior=hsa"
     assert "set num_threads=1" in init
-    assert options == "noopiter"
+    assert options.split() == ["noopiter", "rshunt=1e12"]
     deck = simulate.assemble(ROOT / "benches/zin.sp", simulate.corners()["tt"], [], seed=3)
-    assert ".option noopiter" in deck and ".option seed=3" in deck
+    assert ".option noopiter rshunt=1e12" in deck and ".option seed=3" in deck
 
 
 def test_settings_from_another_configuration(tmp_path):
