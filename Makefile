@@ -42,12 +42,18 @@ gloop: $(NETLISTS)
 	$(PYTHON) tools/loopgain.py
 
 # The run that made build/signoff/coa is named in RUN, for example
-# make figures RUN="signoff run signoff/coa.toml at commit abc1234".
+# make figures RUN="signoff run signoff/coa.toml at commit abc1234". The first
+# cut's figures beside them are kept in doc/data, because its commit no longer
+# builds the present design.
+FIRST_CUT     := doc/data/coa_first_cut_values.csv
+FIRST_CUT_RUN := signoff run signoff/coa.toml of the first cut (commit aaba6af with the lock and simulator settings of commit 0f7e96f)
+FIGURE_ROWS   := iq,rin_max,rin_positive,ai_dc,pm,offset_systematic,cmrr,startup_ripple,startup_settled,startup_drift,servo_range,servo_drive,pattern_rin,pattern_offset,zin_passive,vr_rout_dc,vr_rout_1meg,vr_rout_10meg
+
 figures:
 	test -n "$(RUN)"
 	$(PYTHON) tools/spec_table.py build/signoff/coa/spec/values.csv --run "$(RUN)" \
-	    --rows iq,rin_max,rin_positive,ai_dc,pm,offset_systematic,cmrr,startup_ripple,zin_passive,vr_rout_dc,vr_rout_1meg,vr_rout_10meg \
-	    > doc/coa_first_cut_figures.rst
+	    --before $(FIRST_CUT) --before-run "$(FIRST_CUT_RUN)" --rows $(FIGURE_ROWS) \
+	    > doc/coa_servo_figures.rst
 
 clean:
 	rm -rf build

@@ -3,43 +3,34 @@
 * pattern.sp          Servo displacement by 50 read pulses, rin before/after
 * ==============================================================================
 
-* xa is a unity-gain follower with 2 pF at in, about a bit line, driven by
-* 50 pulses of 12 uA, 1 us long every 2 us, from 10 to 110 us. Its offset
-* and well biases are read at 9 us and at 115 us, after the follower has
-* settled but not the servo.
+* xa runs first as a unity-gain follower with 2 pF at in, about a bit line,
+* driven by 50 pulses of 12 uA, 1 us long every 2 us, from 10 to 110 us. Its
+* offset and well biases are read at 9 us and at 115 us, after the follower
+* has settled but not the servo.
 *
-* xb is the zin bench. Through the transient its servo runs free, because
-* the source that will hold its integrator node sv sits behind 1 Tohm; the
-* resistor then drops to 1 ohm, and rin at 1 Hz is taken with sv at the value
-* xa had before the pattern and at the value it had after it, so the
-* difference is the pattern's alone.
+* The same copy is then rewired as the zin bench: the 1 mohm feedback short
+* opens, outn is grounded for AC by 1 F, and the source that holds the
+* integrator node sv, behind 1 Tohm through the transient, drops to 1 ohm.
+* rin at 1 Hz is taken with sv at its value before the pattern and at its
+* value after it, so the difference is the pattern's alone.
 
-.param svhold=0.7 rhold=1e12
+.param svhold=0.7 rhold=1e12 rshort=1e-3 cground=1e-18
 
 vdd   vdd 0 {vdd}
-iref1 iba 0 1u
-iref2 ibb 0 1u
+iref  iba 0 1u
 
-* ------------------------------------------------------------------------------
-* Follower under the pattern
-* ------------------------------------------------------------------------------
-
-xa    vdd 0 ina opa ina iba refa coa
+xa    vdd 0 ina opa ona iba refa coa
 ea    opa 0 refa 0 1
 ca    ina 0 2p
-ia    0 ina pulse(0 12u 10u 10n 10n 990n 2u 50)
+ia    0 ina dc 0 ac 1 pulse(0 12u 10u 10n 10n 990n 2u 50)
 
-* ------------------------------------------------------------------------------
-* Input resistance with the servo held
-* ------------------------------------------------------------------------------
+* follower through the transient, zin wiring for rin
+rshort ona ina {rshort}
+lfb   ona ina 1e9
+cfb   ona 0 {cground}
 
-xb    vdd 0 inb opb onb ibb refb coa
-lfb   onb inb 1e9
-cfb   onb 0 1
-eb    opb 0 refb 0 1
-ib    0 inb dc 0 ac 1
 vhold hold 0 {svhold}
-rhold hold xb.sv {rhold}
+rhold hold xa.sv {rhold}
 
 .control
 tran 20n 115u
@@ -66,17 +57,17 @@ set before = "$&sv_before"
 set after = "$&sv_after"
 
 alterparam rhold = 1
+alterparam rshort = 1e15
+alterparam cground = 1
 alterparam svhold = $before
 reset
-op
 ac lin 1 1 1
-let rin = real(v(inb))
+let rin = real(v(ina))
 set rin_before = "$&rin"
 alterparam svhold = $after
 reset
-op
 ac lin 1 1 1
-let rin_after_ohm = real(v(inb))
+let rin_after_ohm = real(v(ina))
 let rin_shift_ohm = rin_after_ohm - $rin_before
 echo "rin_before_ohm = $rin_before"
 echo "rin_after_ohm = $&rin_after_ohm"

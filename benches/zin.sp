@@ -19,19 +19,16 @@ iin   0 in dc 0 ac 1
 op
 let vos_mv = (v(in) - v(vref))*1000
 echo "vos_mv = $&vos_mv"
-ac dec 20 1 1meg
+ac dec 20 1 1g
 let zre = real(v(in))
 let zmag = mag(v(in))
 let zneg = -zre
 meas ac rin_dc_ohm find zre at=1
 meas ac zin_peak_ohm max zmag from=1 to=1meg
-meas ac zneg_low max zneg from=1 to=1meg
+meas ac zneg_max max zneg from=1 to=300meg
 let rin_max_ohm = zin_peak_ohm*rin_dc_ohm/abs(rin_dc_ohm)
+let rin_re_min_ohm = 0 - zneg_max
 echo "rin_max_ohm = $&rin_max_ohm"
-ac dec 20 1meg 300meg
-let zneg = -real(v(in))
-meas ac zneg_high max zneg from=1meg to=300meg
-let rin_re_min_ohm = 0 - max(ac1.zneg_low, zneg_high)
 echo "rin_re_min_ohm = $&rin_re_min_ohm"
 .endc
 .end

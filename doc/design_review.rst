@@ -8,20 +8,26 @@ Design review
 
 The plan of the amplifier ("Recamp architecture") was reviewed before design
 work, with findings F1 to F13 ("Design review of the architecture"). Two
-changes made here were each put to a fresh reviewer who had only the
+changes of the first cut were each put to a fresh reviewer who had only the
 requirements, the plan and the changed schematic: the reference and buffer
 change of section 3, which was designed and simulated before its review ran,
 and the follower that replaced the first buffer, section 4. The later changes
 to the follower, made in answer to the second of these reviews, were not put
-to a reviewer. This document records every finding, what was done about it,
-and the test or run that now covers it. A finding whose part is not built yet
-names the later work and stays open; its open item stands in signoff/pending.
+to a reviewer. The loop-gain servo was reviewed twice: its plan before design
+(section 5) and its schematic before layout (section 6). Section 7 gives the
+state of the findings S1 to S5 of the servo's own plan review ("Design review
+of the architecture", review of the loop-gain servo). This document records
+every finding, what was done about it, and the test or run that now covers
+it. A finding whose part is not built yet names the later work and stays
+open; its open item stands in signoff/pending.
 
 Figures marked "extracted" come from ``signoff run signoff/coa.toml`` at
-commit 07da0d0 on 2026-12-20, on the netlists extracted from the layout; the
-first-cut report, section 4, lists them all. Figures marked "schematic" come
-from ``tools/simulate.py`` runs of the benches on the schematic of the same
-commit unless another commit is named.
+commit 0f7e96f on 2026-12-20, on the netlists extracted from the layout of the
+servoed amplifier; the servo report (doc/coa_servo.rst, section 4) lists them
+all. Sections 3 and 4 keep the figures of the first cut as their reviews found
+them, from the sign-off run of commit 07da0d0. Figures marked "schematic" come
+from ``tools/simulate.py`` runs of the benches on the schematic of the named
+commit.
 
 1. Findings of the first review
 ===============================
@@ -49,8 +55,8 @@ severity, the fix taken and the check that covers it.
      - ``test_return_node_driven_by_buffer``; op prints vr_rout_dc_ohm,
        vr_rout_1meg_ohm and vr_rout_10meg_ohm, held by the project rows
        vr_rout_dc, vr_rout_1meg and vr_rout_10meg. Met at DC (1.4 to 7.1 ohm,
-       extracted); out of reach at 1 MHz (200 to 551 ohm) and 10 MHz (1.26 to
-       2.34 kohm), recorded in doc/attempts and open in signoff/pending.
+       extracted); out of reach at 1 MHz (165 to 462 ohm) and 10 MHz (567 ohm
+       to 1.01 kohm), recorded in doc/attempts and open in signoff/pending.
    * - F2
      - The M10 to M9 ratio follows VSD: 0.68 to 1.44 over the corners at
        L = 0.5 um.
@@ -58,9 +64,10 @@ severity, the fix taken and the check that covers it.
      - M9 to M14 at L = 1 um, M10 and M13 at 0.85 of M9 and M12 (17 of 20
        fingers). The ratio still spreads with the stack error E (section 3):
        0.77 at ss_cold to 0.94 at ff_hot (change review).
-     - zin at seven corners in signoff. Open: rin_max is met only at ff_hot
-       (946 ohm) and is 2.1 to 5.3 kohm elsewhere (extracted); the G servo of
-       the plan is the next step.
+     - zin at seven corners in signoff. The first cut met rin_max only at
+       ff_hot. The loop-gain servo (doc/coa_servo.rst) holds G at 0.86 to
+       0.92, and rin_max is met at every corner, 337 to 815 ohm (extracted).
+       Closed.
    * - F3
      - A negative input resistance passed the lone maximum of rin_max.
      - lets a latching amplifier pass
@@ -80,17 +87,17 @@ severity, the fix taken and the check that covers it.
      - Quiescent current ran away at ff_hot (101 uA).
      - iq
      - Long mirrors with a ratio below 1.
-     - ``test_op_quiescent_current``; signoff row iq. Closed: 49 to 66 uA
-       (extracted).
+     - signoff row iq. Closed: 56 to 75 uA with the servo (extracted).
    * - F6
      - Systematic offset from unequal VDS of M5 and M6: 11.3 mV at ff_hot.
      - offset_systematic, offset_3sigma
      - The replica reference of the plan was replaced (section 2, case 1).
        The offset is held by the weighting of the reference divider, which
        lets the stage offset and the servo offset cancel in part.
-     - ``test_systematic_offset_within_5_mv`` at seven corners. Closed at
-       -4.0 to +1.0 mV; offset_3sigma -4.43 to 3.97 mV over 50 samples
-       (extracted).
+     - signoff rows offset_systematic and offset_3sigma. Met with the servo
+       at -1.9 to +3.5 mV, and -3.97 to 4.39 mV at mean and three sigma over
+       50 samples at tt (extracted). The offset over mismatch at the extreme
+       corners is open (section 6, Q1).
    * - F7
      - The gm/ID grid stopped short of the operating points.
      - the sizing
@@ -105,7 +112,9 @@ severity, the fix taken and the check that covers it.
      - The M10 fault as planned could not fail its row.
      - a required fault
      - Patch to the sizer with build = "make size netlist layout".
-     - Open: the fault waits for the sizer (recamp:fault:m10_oversized).
+     - Open: the fault waits for the sizer (recamp:fault:m10_oversized). The
+       servo takes up M10 at 2.5 times (section 5, R3, and section 6, Q2), so
+       the fault must fail on the loop gain that the sizer computes.
    * - F10
      - The CI time budget did not close on two cores.
      - CI
@@ -166,10 +175,11 @@ Each was run here at the shortest bench that shows it.
        only at tt.
      - 24 seeds at ff_hot on the schematic of commit 178096c: rin_dc_ohm mean
        525 ohm, sigma 112 ohm, so the mean less four sigma stays positive. The
-       case is kept as the project row rin_positive_mc_ff_hot (20 samples at
-       ff_hot, mean less three sigma above 1 ohm), met at 316 ohm
-       (extracted).
-     - Fixed; kept as a row.
+       locked row rin_positive_mc_corners now runs 20 samples at each of the
+       six extreme corners, and the project row rin_positive_mc_ff_hot was
+       removed. Least sample with the servo: 309 ohm at ff_hot and 195 ohm at
+       ff_cold (extracted).
+     - Fixed; a locked row.
 
 3. Review of the reference and buffer change
 ============================================
@@ -213,8 +223,8 @@ disposition follow.
      - The stack error E is -0.68 V at ss_cold and sf_cold, twice the value
        assumed, and lowers the mirror ratio to 0.77.
      - rin_max
-     - Accepted as measured. rin_max stays open at the cold corners until the
-       G servo of the plan is built.
+     - Accepted as measured. The loop-gain servo now holds G, and rin_max is
+       met at every corner (section 5 onwards).
    * - 5
      - The old replica's offset fix was dropped; vos was -5.45 mV at ff_hot.
      - offset_systematic
@@ -280,12 +290,196 @@ requirements, the plan, the first change review and the schematic of commit
        0.87 mV of margin at ff_hot and -6.78 mV at mean less three sigma over
        12 seeds at ff_hot.
      - offset_systematic
-     - Servo mirror MV4 and MV5 enlarged to 4 x 10/8. The locked offset rows
-       run mismatch at tt only; ff_hot is -4.0 mV without mismatch
-       (extracted). Not designed out; left to the sizer.
+     - Servo mirror MV4 and MV5 enlarged to 4 x 10/8. Mismatch at ff_hot is
+       now the locked row offset_3sigma_corners, +0.09 to +7.63 mV with the
+       servo (extracted), open. Not designed out; left to the sizer.
    * - 5
      - Writing fingers with ``m`` left the kit's ``mult`` at 1, which divides
        the mismatch by the area of one finger: 25 seeds gave 1.03 +- 3.80 mV.
      - offset_3sigma
      - Every device now carries ``mult`` equal to ``m``; 32 seeds at tt gave
        0.47 +- 1.10 mV on the schematic of commit 13c6da2.
+
+5. Review of the servo plan
+===========================
+
+The plan of the loop-gain servo (doc/servo_plan.rst, sections 1 to 3) was put
+to a fresh reviewer who had the requirements, "Recamp architecture" and the
+note, before the servo was designed. The reviewer ran the first-cut schematic
+with the wells on ideal sources. Its findings and their disposition follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Disposition
+   * - R1
+     - The split chain read the pfet half alone: the share of the chain
+       current that M3A takes at g7 fell from 0.24 to 0.10 as M3A left
+       saturation at the fast-pfet hot points, while M3B gained by DIBL, so
+       the servo held the wrong point from fs at 50 C upwards and set the top
+       of rin at ff_hot.
+     - rin_max, rin_positive
+     - Each sense drain is held at its diode's drain by a small OTA (MN1 to
+       MN5 at sn, MP1 to MP5 with MSP at sp), so the split stays at one
+       quarter in and out of saturation (servo plan, section 4).
+   * - R2
+     - The fixed ratio of the two well biases leaves the offset at the
+       extreme corners to the divider weighting and the mirror sizes.
+     - offset_3sigma, offset_3sigma_corners
+     - offset_3sigma is met at tt. offset_3sigma_corners is open in
+       signoff/pending with its figure (section 7).
+   * - R3
+     - The servo takes up an oversized M10: the fault of M10 at 2.5 times,
+       as planned, no longer leaves rin negative.
+     - the required M10 fault
+     - Confirmed by the schematic review (Q2). The fault and its failing
+       quantity are the sizer's, and stay open under
+       recamp:fault:m10_oversized.
+   * - R4
+     - At ff_hot the set point needs only 0.02 V of forward bias, at the
+       lower end of the servo's window.
+     - servo_range
+     - M10 and M13 at 14 of 20 fingers; the bias at ff_hot is 62 mV for wp
+       and 66 mV for wn after extraction (servo_range).
+   * - R5
+     - Read pulses displace the servo, whose integrator sees the chain
+       current of every read.
+     - pattern_errors
+     - The read-pattern bench and the project rows pattern_rin and
+       pattern_offset; the integrator output is limited to the rails and the
+       well driver to It times R.
+   * - R6
+     - The plan gave the servo no current figure at ff_hot.
+     - iq
+     - 1.33 uA at tt and 1.17 uA at ff_hot on the schematic of commit
+       0f7e96f, held by ``test_servo_budget`` against 3 and 4 uA.
+
+6. Review of the servo schematic
+================================
+
+The servo as designed was put to a second fresh reviewer, given the
+requirements, the plan, the servo note and the schematic of commit 67f84ce.
+The reviewer ran the locked corners, points of the envelope between them,
+mismatch at the extreme corners and transients with read pulses. Its findings
+and their disposition follow. Q3 and Q7 were fixed before layout; the others
+stand as listed misses of the envelope or wait for the sizer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Disposition
+   * - Q1
+     - Mean and three sigma of the offset leave 5 mV at the six extreme
+       corners, up to about 7.9 mV at ff_hot.
+     - offset_3sigma_corners
+     - Open in signoff/pending with its figure after extraction. The offset
+       at the corners comes from the fixed ratio of the well biases and the
+       low VSD of M9 at the hot corners; the offset budget is the sizer's.
+   * - Q2
+     - M10 at 2.5 times is taken up by the servo: the faulted design fails
+       offset_systematic at every corner and zin_passive at six, and never
+       rin_positive.
+     - the required M10 fault
+     - The fault must fail on the quantity that the sizer computes (S4); it
+       stays open under recamp:fault:m10_oversized.
+   * - Q3
+     - The hold loop at sn had 27 to 39 deg of phase margin.
+     - ringing of the servo
+     - Miller capacitors of 12 x 12 um across MS1 and MSP: about 82 deg near
+       200 kHz (schematic).
+   * - Q4
+     - With sv driven to its top, the amplifier oscillated with 2 pF at
+       ``in``.
+     - startup_ripple, pattern rows
+     - Not reached at the locked corners, where sv settles inside its range
+       (servo_drive). Listed miss.
+   * - Q5
+     - The least real part of Zin turned negative under mismatch at sf,
+       1.35 V, 85 C.
+     - zin_passive
+     - Outside the locked corners. Listed miss.
+   * - Q6
+     - rin_max passed 1000 ohm in mismatch samples at fs, 1.25 V, 85 C, and
+       the servo reached its clamp at ss with low resistors.
+     - rin_max
+     - Outside the locked corners. Listed miss; the clamp range is set by
+       It times R, which follows the resistor corner.
+   * - Q7
+     - A servo held at either clamp was seen by no row.
+     - every servoed row
+     - Project row servo_drive: sv less vr within plus and minus 0.4 V.
+   * - Q8
+     - At fs, 1.35 V, 85 C the well bias fell to 6 mV in a mismatch sample.
+     - servo_range
+     - Outside the locked corners. Listed miss.
+   * - Q9
+     - ai_dc was 59.0 dB at sf, 1.35 V, 85 C.
+     - ai_dc
+     - Outside the locked corners. Listed miss.
+   * - Q10
+     - M4 and M13 kept 16 and 24 mV above their saturation edges at sf_cold.
+     - F4
+     - Held positive by ``test_headroom_devices_saturated``; the margin over
+       mismatch was not run. Listed miss.
+   * - Q11
+     - Read pulses during the servo's settling moved the offset by 3.05 mV at
+       sf_cold.
+     - pattern_offset
+     - The pattern bench starts from the operating point, where the servo
+       has settled. Listed miss.
+
+7. Findings S1 to S5 of the servo's plan review
+===============================================
+
+The plan review of the servo in "Design review of the architecture" gave five
+faults, S1 to S5, before the servo note above was written. Their state after
+the sign-off run of commit 0f7e96f follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Finding
+     - Fix of the review
+     - As built
+     - Covered by, status
+   * - S1
+     - Drive the two wells separately; a second slow loop nulls the DC output
+       current of the return-node buffer.
+     - Two wells driven through Rn and Rp from one servo current, with a fixed
+       ratio. The second loop was not built, because that current is the
+       signal: an ideal loop on it raised rin at 1 Hz from 539 to 4079 ohm at
+       ff_hot (doc/coa_servo.rst, section 1.4).
+     - ``test_return_current_loop_cancels_feedback``; op prints both well
+       biases (servo_range). offset_3sigma_corners open, -5.62 to +7.63 mV
+       (extracted).
+   * - S2
+     - Define G by the loop break at g5 and g7, and map the sensed quantity
+       to it within 2% in the sizer.
+     - benches/gloop.sp and ``make gloop`` give the half and stage loop
+       gains, schematic or extracted, with Blackman's rin against the intact
+       rin. G is 0.86 to 0.92 after extraction.
+     - ``tests/test_loopgain.py`` on ideal coupled halves. The mapping within
+       2% is the sizer's (recamp:sizer).
+   * - S3
+     - Sense in the stage, preferably the chain current against I1.
+     - The chain is split, and its sensed part is held at the diode's drain
+       on both sides (section 5, R1).
+     - zin at seven corners and rin_positive_mc_corners, met: least sample
+       195 ohm (extracted).
+   * - S4
+     - The M10 fault at 2.5 times, judged on the faulted G.
+     - Not built; the servo takes up the fault (section 6, Q2).
+     - Open (recamp:fault:m10_oversized).
+   * - S5
+     - 3 uA at tt and 4 uA at ff_hot for the servo.
+     - 1.33 uA at tt and 1.17 uA at ff_hot (schematic of commit 0f7e96f).
+     - ``test_servo_budget``; iq met at 56 to 75 uA (extracted).

@@ -80,3 +80,12 @@ def test_garbled_earlier_run_fails(tmp_path):
     earlier.write_text("garbled\n")
     assert spec_table.main([str(now), "--rows", "iq", "--run", "r",
                             "--before", str(earlier), "--before-run", "b"]) == 1
+
+
+def test_two_figures_at_a_corner_keep_their_order(tmp_path):
+    text = HEADER + full("servo", "V", [1, 2, 3, 4, 5, 6, 7]) + "servo,tt,0.5,V,layout\n"
+    body = spec_table.corner_table(spec_table.read_values(write(tmp_path, text)), ["servo"])
+    assert "     - 1, 0.5" in body
+    text = HEADER + "servo,tt,0.5,V,layout\n" + full("servo", "V", [1, 2, 3, 4, 5, 6, 7])
+    body = spec_table.corner_table(spec_table.read_values(write(tmp_path, text)), ["servo"])
+    assert "     - 0.5, 1" in body

@@ -36,7 +36,8 @@ def read_values(path):
             value = float(row["value"])
         except (TypeError, ValueError):
             raise TableError(f"{path}:{number}: value {row['value']!r} is not a number") from None
-        table.setdefault(row["row"], {"unit": row["unit"], "where": {}})["where"][row["where"]] = value
+        entry = table.setdefault(row["row"], {"unit": row["unit"], "where": {}})
+        entry["where"].setdefault(row["where"], []).append(value)
     return table
 
 
@@ -44,9 +45,14 @@ def read_values(path):
 # Writing
 # ------------------------------------------------------------------------------
 
+def figures(values):
+    return ", ".join(f"{value:.4g}" for value in values)
+
+
 def corner_table(table, names, before=None):
     """Rows by corner; with an earlier table each cell reads earlier / now,
-    and a row the earlier run lacks reads new / now."""
+    and a row the earlier run lacks reads new / now. A row with several
+    figures at one corner (both well biases) lists them in the run's order."""
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Row", "     - Unit"] + [f"     - {corner}" for corner in CORNERS]
     for name in names:
@@ -58,10 +64,10 @@ def corner_table(table, names, before=None):
             raise TableError(f"row {name} has no figure at {', '.join(missing)}")
         lines += [f"   * - {name}", f"     - {entry['unit']}"]
         for corner in CORNERS:
-            cell = f"{entry['where'][corner]:.4g}"
+            cell = figures(entry["where"][corner])
             if before is not None:
                 earlier = before.get(name, {}).get("where", {}).get(corner)
-                cell = ("new" if earlier is None else f"{earlier:.4g}") + f" / {cell}"
+                cell = ("new" if earlier is None else figures(earlier)) + f" / {cell}"
             lines.append(f"     - {cell}")
     return "\n".join(lines) + "\n"
 

@@ -1,0 +1,315 @@
+.. ============================================================================
+.. coa_servo.rst       Amplifier with the loop-gain servo, after extraction
+.. ============================================================================
+
+=================================================
+Current-mode amplifier coa with the loop-gain servo
+=================================================
+
+The servoed ``coa`` holds the loop gain G of its input stage between 0.86 and
+0.92 at the seven locked corners by forward-biasing the wells of the feedback
+mirrors M10 and M13. The first cut, with the same stage on fixed mirrors, met
+the 1 kohm input-impedance row only at ff_hot, because G ran from about 0.3 at
+the cold corners to 0.9 at ff_hot. After extraction the servoed amplifier
+meets rin_max at every corner (337 to 815 ohm), keeps rin positive in every
+mismatch sample at every corner, and meets every other row of the
+specification except the offset over mismatch at the extreme corners and the
+return-node impedance above DC, which stand in signoff/pending.
+
+1. Design
+=========
+
+1.1 Servo
+---------
+
+The stack of the input stage has equal drain voltages in its two halves only
+when vdd equals VGS6 + VSG9 + VSG8 + VGS12. At 1.25 V and the cold corners
+M10 has less VSD than M9 and M5 less VDS than M6, so the mirror ratios and G
+fall, while at ff_hot they rise. The servo measures the chain current I2 of
+the class AB chain against the bias current I1, which both halves share and a
+signal leaves nearly constant, and lowers the threshold of M10 and M13
+through their wells until the chain current reaches its set point.
+
+Three quarters of the chain fingers (M2B, M3B) carry the sensed current from
+sn to sp, and one quarter (M2, M3) are the diodes at g5 and g7. Two small OTAs
+hold sn at g5 and sp at g7, so the two parts of each split see the same
+terminal voltages and the split holds in and out of saturation. The sensed
+current flows through the pfet diode MS1 (8 fingers of 10/1), whose gate
+voltage the integrator compares with that of MS2 (1 finger) carrying 0.55 uA
+from the bias. The integrator is a symmetrical OTA on a 5 pF MOS capacitor
+(MCS), and its output sv drives a degenerated nfet pair centred on vr. The
+pair's output current is mirrored into Rn from the p-well of M13 (wn) and into
+Rp from vdd to the n-well of M10 (wp). The resistor ratio sets the ratio of the
+two forward biases, and neither bias can pass the pair's tail current times
+its resistor, 0.26 V at tt and 0.28 V at ss_hot. MIM capacitors hold each well
+to its own rail (26 x 26 um at wp, 19 x 19 um at wn), over 20 times the
+gate-to-well capacitance of its device.
+
+M10 and M13 are drawn at 14 of the 20 fingers of M9 and M12, so that G at zero
+bias stays below the set point at ff_hot, the corner of highest G. The pfet
+mirrors M9 to M11 are at L = 0.5 um, which saves about 60 mV of VSG9 in the d5
+stack, and the cascodes M15 and M16 are at L = 6 um to keep the current gain at
+ff_hot.
+
+1.2 Blocks
+----------
+
+The servo blocks and their currents at tt are listed below. The currents come
+from ``tests/cases/servo_budget.sp`` on the schematic of commit 0f7e96f, which
+the unit test ``test_servo_budget`` runs in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 12 36
+
+   * - Block
+     - Devices
+     - Current (uA)
+     - Choice
+   * - Split chain
+     - M2, M2B (nfet 2 + 6 x 10/1), M3, M3B (pfet 4 + 12 x 10/0.5), M1, M4
+       at 0.5 uA
+     - 0
+     - The chain current of the first cut, now sensed; I2B is 3.8 uA at tt
+       against I1 = 0.49 uA
+   * - Hold loops
+     - MN1 to MN5 at sn, MP1 to MP5 and MSP at sp, Miller MIMs CHN and CHP
+       (12 x 12 um)
+     - 0.11
+     - Each holds a sense drain at its diode drain; the Miller capacitors give
+       about 80 deg of margin near 200 kHz
+   * - Sense and reference
+     - MS1 (pfet 8 x 10/1), MS2 (1 x 10/1), MS3
+     - 0.54
+     - Equal gate voltages put I2B at about eight times the reference
+   * - Integrator
+     - MO1 to MO9, MCS (nfet 6 x 10/10)
+     - 0.04
+     - Output reaches both rails, so the bias can reach zero at any corner
+   * - Well driver
+     - MW1 to MW9, RW (2.1 Mohm), Rn, Rp (xhigh_po, L = 160 and 133 um)
+     - 0.64
+     - 0.2 uA of pair tails and the two well currents; mirrors at 16/16 keep
+       their share of the offset sigma near 0.2 mV
+   * - Well capacitors
+     - CWP 26 x 26 um, CWN 19 x 19 um MIM
+     - 0
+     - Hold each well to its rail in the read band
+
+The servo draws 1.33 uA at tt and 1.17 uA at ff_hot, within the 3 and 4 uA
+that the servo review gave it (S5).
+
+1.3 Operating point over the corners
+------------------------------------
+
+The loop gain after extraction and the servo's operating point at each corner
+are listed below. G is the larger eigenvalue of the return ratio with both
+feedback mirrors broken, at 100 kHz, from ``tools/loopgain.py --extracted`` on
+the netlist that ``signoff run`` extracted at commit fcdde28, whose design is
+that of commit 0f7e96f. rin from the intact bench and from Blackman's formula
+on the broken loop agree to four digits at every corner. The well biases and
+sv less vr come from the op bench in the sign-off run of commit 0f7e96f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - G
+     - Forward bias of wp, wn (V)
+     - sv less vr (V)
+     - rin at 1 Hz (ohm)
+   * - tt
+     - 0.915
+     - 0.150, 0.165
+     - 0.119
+     - 334
+   * - ss_cold
+     - 0.885
+     - 0.201, 0.224
+     - 0.269
+     - 616
+   * - ss_hot
+     - 0.909
+     - 0.155, 0.173
+     - 0.114
+     - 397
+   * - ff_cold
+     - 0.919
+     - 0.128, 0.139
+     - 0.078
+     - 276
+   * - ff_hot
+     - 0.862
+     - 0.062, 0.066
+     - -0.134
+     - 407
+   * - sf_cold
+     - 0.869
+     - 0.198, 0.221
+     - 0.265
+     - 699
+   * - fs_cold
+     - 0.862
+     - 0.153, 0.170
+     - 0.154
+     - 602
+
+The set point holds a chain current, not G itself, so G still spreads by
+0.06 over the corners. The spread is largest where the halves differ most,
+at sf_cold and fs_cold, where the pfet-side loop gain at g5 is 0.85 to 0.86
+and the nfet-side one at g7 0.75 to 0.76. Mapping the sensed current to G within 2% at every corner is the
+sizer's task (servo review, S2).
+
+1.4 No loop on the return-node current
+--------------------------------------
+
+The plan set the difference of the two well biases with a second slow loop
+that nulls the DC current of the return-node buffer, I6 - I8. That current is
+the signal itself, so the loop cancels the positive feedback for every input
+current inside its band, and the zin bench measures at 1 Hz. On the first cut
+with an ideal integrating loop on I6 - I8 (tests/cases/coa_offset_loop.spice),
+rin at 1 Hz rose from 539 to 4079 ohm at ff_hot and from 2314 to 6183 ohm at
+tt. The unit test ``test_return_current_loop_cancels_feedback`` repeats the
+comparison at tt and ff_hot. The second loop was therefore not built. The
+ratio of the two biases is fixed by Rn and Rp instead, chosen from the
+systematic offset at the seven corners.
+
+2. Benches
+==========
+
+The benches of the first cut (doc/coa_first_cut.rst, section 2) are kept. The
+op bench now prints both well biases, held by the project row servo_range,
+and the input of the well driver's pair, sv less vr, held by servo_drive, so a
+servo at either clamp fails. Two benches are new and one was extended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Bench
+     - Configuration
+     - Prints
+   * - startup
+     - two copies with 200 fF and 2 pF at in, 2 us supply ramp with the wells
+       starting at zero bias, 2 uA steps at 40 and 300 us
+     - ripple_mv (270 to 300 us), settled_offset_mv (300 us),
+       well_drift_mv (270 to 300 us)
+   * - pattern
+     - a follower with 2 pF at in under 50 read pulses of 12 uA (1 us every
+       2 us), and a zin copy whose integrator node is held for AC at the
+       follower's sv before and after the pulses
+     - offset_after_mv, vos_shift_mv, wp_shift_mv, wn_shift_mv,
+       rin_before_ohm, rin_after_ohm
+   * - gloop
+     - the stage with the drains of M10 and M13 brought out, Middlebrook
+       injection at one break, current injection at g5 or g7 with both
+       broken, and Blackman's formula against the intact rin; schematic or
+       extracted
+     - g5_loop, g7_loop, stage_loop, stage_loop_dc, rin_ohm,
+       rin_blackman_ohm
+
+gloop is run by ``make gloop`` and is not a sign-off bench. Each method was
+checked on cells of known answer in tests/cases, as the unit tests in
+tests/test_benches.py and tests/test_loopgain.py assert: the pattern bench
+gives 700 and 1300 ohm and shifts of 0.6, 60 and 120 mV on a cell whose
+figures change by those amounts, and the loop-break deck gives the hand
+gains of two coupled ideal halves.
+
+3. Layout
+=========
+
+The servo is drawn by layout/coa.tcl in further rows of the same placement,
+with the servo's nets routed by class and shielded from the signal nets. M10
+sits in an n-well of its own (wp) and M13 in an isolated p-well in deep
+n-well (wn). coa measures 214.4 x 288.1 um (61,798 um2, against 54,716 um2 for the
+first cut), and DRC, LVS and extraction passed for both cells in the
+sign-off run of commit 0f7e96f.
+
+4. Figures after extraction
+===========================
+
+The figures below come from ``signoff run signoff/coa.toml`` at commit
+0f7e96f on 2026-12-20, which simulated every bench on the netlists that Magic
+extracted from the layout, with wiring capacitance. Beside each figure, before
+the slash, stands the first cut's, from a sign-off run of commit aaba6af with
+the lock and simulator settings of commit 0f7e96f. "new" marks a row that the
+first cut did not have. The table is generated by ``make figures`` from both
+runs' values. servo_range lists the bias of wp, then of wn.
+
+.. include:: coa_servo_figures.rst
+
+The mismatch rows of the same run follow. Each corner ran 20 samples with
+fixed seeds, and tt 50.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Status
+   * - rin_positive_mc
+     - at least 1 ohm in every sample at tt
+     - 239 ohm least (sample 23)
+     - met
+   * - rin_positive_mc_corners
+     - at least 1 ohm in every sample at six corners
+     - 195 ohm least (ff_cold, sample 10)
+     - met
+   * - offset_3sigma
+     - within -5 and 5 mV at tt
+     - -3.97 to 4.39 mV
+     - met
+   * - offset_3sigma_corners
+     - within -5 and 5 mV at six corners
+     - -5.48 to 2.55 mV (ss_cold), -2.50 to 5.45 (ss_hot), -2.94 to 4.65
+       (ff_cold), 0.09 to 7.63 (ff_hot), -5.62 to 2.62 (sf_cold), -1.74 to
+       5.93 (fs_cold)
+     - open
+
+The sigma of the offset is 1.3 to 1.4 mV at every corner, so three sigma alone
+takes 3.9 to 4.1 mV of the 5 mV, and the row needs the systematic offset
+within about 1 mV. The servoed design has -1.9 mV (sf_cold) to +3.5 mV
+(ff_hot). The ratio of the two well biases is fixed, so the well bias that
+sets G also moves the balance of the halves, and at the hot corners M9 keeps
+little VSD. The first cut's figure was -8.6 mV at ff_hot (30 samples, in the
+issue that added the row); the servo narrows the worst case to +7.63 mV but
+widens fs_cold from +5.3 to +5.9 mV. The offset budget over corners is left to
+the sizer, and the row stays in signoff/pending.
+
+5. Misses and the envelope
+==========================
+
+The return-node impedance above DC (vr_rout_1meg, vr_rout_10meg) is out of
+reach at the buffer's current, as recorded in doc/attempts. The stretch row
+cmrr is 42.8 to 53.6 dB against 80 dB, unchanged from the first cut.
+
+The locked corners are seven points of an envelope that the amplifier must
+hold: any process section, vdd from 1.25 to 1.35 V and 0 to 85 C. The unit
+tests in tests/test_envelope.py run the schematic at further points of it.
+At fs, 1.25 V, 85 C the systematic offset is +5.5 mV (schematic), and the
+test stands as a listed expected failure. The reviewer of the servo schematic
+found further points outside the locked corners (design review, section 6,
+Q4 to Q11): oscillation with sv forced to its top, the least real part of Zin
+negative and ai_dc at 59.0 dB at sf, 1.35 V, 85 C in mismatch, rin_max over
+1 kohm and a well bias of 6 mV in mismatch at fs, 85 C, and 3.05 mV of
+offset from read pulses during the servo's settling at sf_cold. These were
+not run again here and stay listed.
+
+6. Simulator settings
+=====================
+
+Every operating point in the sign-off and in ``tools/simulate.py`` starts with
+gmin stepping (``noopiter``) and with 1 Tohm from every node to ground
+(``rshunt``), set once in signoff/coa.toml. The kit's poly resistor model
+raises a function of its own voltage to a power, and on some mismatch samples
+of the extracted cell the plain Newton start overflowed it ("out of range for
+^") before the run produced any figure. Gmin stepping alone reached every
+sample but one, where it ended on a false point with the well driver's pair at
+97 V and rin at -659 ohm (tt, sample 37). With the shunt, that sample gave
+-1.92 mV and 407 ohm, within 7 uV of a plain Newton run that converged. Five
+samples that plain Newton had failed gave offsets within 0.02 mV of their
+gmin-stepped runs, and one that had failed both ways (fs_cold, sample 17)
+gave 2.81 mV and 570 ohm. The pattern bench, whose two copies had stopped on
+their first transient step at ss_cold, ff_hot, sf_cold and fs_cold, runs at
+every corner with the same settings.
