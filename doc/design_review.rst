@@ -22,7 +22,7 @@ it. A finding whose part is not built yet names the later work and stays
 open; its open item stands in signoff/pending.
 
 Figures marked "extracted" come from ``signoff run signoff/coa.toml`` at
-commit 0f7e96f on 2026-12-20, on the netlists extracted from the layout of the
+commit a83ff87 on 2026-12-20, on the netlists extracted from the layout of the
 servoed amplifier; the servo report (doc/coa_servo.rst, section 4) lists them
 all. Sections 3 and 4 keep the figures of the first cut as their reviews found
 them, from the sign-off run of commit 07da0d0. Figures marked "schematic" come
@@ -127,12 +127,12 @@ severity, the fix taken and the check that covers it.
      - Retention falls short at ff and 85 C.
      - retention (stretch)
      - At least 2.8 fF of storage capacitance.
-     - Open: the gain cell is not built yet (array:*).
+     - Open: the gain cell is not built yet (``array:*``).
    * - F12
      - Read currents exceed the output range.
      - pattern_errors
      - Read level and MR size within 12 uA per output.
-     - Open: the array is not built yet (array:*).
+     - Open: the array is not built yet (``array:*``).
    * - F13
      - A fixed level shift of the mirror diodes changes sign over corners.
      - rin_positive, iq
@@ -441,7 +441,7 @@ stand as listed misses of the envelope or wait for the sizer.
 
 The plan review of the servo in "Design review of the architecture" gave five
 faults, S1 to S5, before the servo note above was written. Their state after
-the sign-off run of commit 0f7e96f follows.
+the sign-off run of commit a83ff87 follows.
 
 .. list-table::
    :header-rows: 1

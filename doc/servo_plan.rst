@@ -2,9 +2,9 @@
 .. servo_plan.rst      Loop-gain servo, plan as put to review
 .. ============================================================================
 
-==============================
+===============================
 Loop-gain servo, plan of record
-==============================
+===============================
 
 This note changes sections 2.1 and 2.5 of "Recamp architecture" for the
 loop-gain servo. It was written before the servo was designed and put to a
@@ -69,7 +69,7 @@ output drives a current-limited transconductor whose output current I (0 to
 It) flows through Rn from the p-well of M13 (wn) to vss and, mirrored, through
 Rp from vdd to the n-well of M10 (wp). The forward biases are I·Rn and I·Rp
 and cannot exceed It·R, set to 0.25 V nominal and under 0.3 V at the high
-resistor corner. The set point K is chosen so that rin at DC and |Zin| at
+resistor corner. The set point K is chosen so that rin at DC and the magnitude of Zin at
 1 MHz stay under 1 kohm at every corner.
 
 Each well is held to its own source rail by a MIM capacitor of at least 20
@@ -94,7 +94,7 @@ ff_hot.
 
 The sweep rows at which the sensed ratio I2B/I1 is 7.5 are listed below for the
 plan above (sense diode MS1 of 6 fingers of 10/1, equal well biases). rin is
-the real part of Zin at 1 Hz and |Zin| is taken at 1 MHz.
+the real part of Zin at 1 Hz and the magnitude of Zin is taken at 1 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +149,7 @@ the real part of Zin at 1 Hz and |Zin| is taken at 1 MHz.
      - 0.45
 
 The same sweep on the first cut (chain of the plan, mirrors at L = 1 um) at
-its best common set point left |Zin| at 1 MHz at 1.9 kohm at sf_cold, where
+its best common set point left the magnitude of Zin at 1 MHz at 1.9 kohm at sf_cold, where
 M13 and M4 sit at 0.08 V. The loop-break G of the stage (the larger
 eigenvalue of the return-ratio matrix with both feedback mirrors broken and
 ``in`` held for AC) was 0.86 at tt and 0.91 at ff_hot at these rows.

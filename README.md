@@ -33,4 +33,4 @@ The folders of the project are listed below.
 | signoff/ | sign-off configuration, locked limits, open items |
 | tools/ | the bench runner used by the tests, the loop-break gains (`make gloop`), the figure table of the reports |
 | tests/ | unit tests, own cases in tests/cases |
-| doc/ | servo and first-cut reports, the servo plan note, design review |
+| doc/ | servo and first-cut reports, the servo plan note, design review; doc/data holds the first cut's sign-off values for the servo report |
