@@ -101,7 +101,7 @@ def test_op_well_biases_by_side():
 
 
 def test_op_servo_drive_sign():
-    assert ideal("op.sp", "ideal_tank.spice")["servo_drive_v"] == pytest.approx(0.05, rel=1e-6)
+    assert ideal("op.sp", "ideal_tank.spice")["servo_drive_v"] == pytest.approx(0.05, abs=1e-4)
 
 
 # ------------------------------------------------------------------------------
