@@ -14,7 +14,8 @@ the cold corners to 0.9 at ff_hot. After extraction the servoed amplifier
 meets rin_max at every corner (337 to 815 ohm), keeps rin positive in every
 mismatch sample at every corner, and meets every other row of the
 specification except the offset over mismatch at the extreme corners and the
-return-node impedance above DC, which stand in signoff/pending.
+return-node impedance above DC, which stand in signoff/pending, and the
+stretch row cmrr, as the first cut did.
 
 1. Design
 =========
@@ -231,8 +232,9 @@ gains of two coupled ideal halves.
 
 The servo is drawn by layout/coa.tcl in further rows of the same placement,
 with the servo's nets routed by class and shielded from the signal nets. M10
-sits in an n-well of its own (wp) and M13 in an isolated p-well in deep
-n-well (wn). coa measures 214.4 x 288.1 um (61,798 um2, against 54,716 um2 for the
+sits in n-wells of its own (wp) and M13 in isolated p-wells in deep n-well
+(wn), each drawn as two parts of 7 fingers, one on either side of its mirror
+row. coa measures 214.4 x 288.2 um (61,798 um2, against 54,753 um2 for the
 first cut), and DRC, LVS and extraction passed for both cells in the
 sign-off run of commit a83ff87.
 
@@ -369,3 +371,12 @@ not used. Without ``noopiter`` the shunt alone gave the same figures on
 all seven samples, but the plain Newton start failed on every operating point
 of tt, sample 37, before gmin stepping took over, which doubled the
 iterations.
+
+7. CI time
+==========
+
+.ci/run on a clean clone of commit 16780c1, with an empty HOME and under
+``taskset -c 0,1`` on 2026-12-20, ended green with SIGNOFF OPEN in 2540 s:
+install 3 s, build 8 s, unit tests 236 s and sign-off 2293 s, of which the
+specification benches took 2291 s. The first cut took 575 s in all. The 60
+minute limit leaves 18 minutes.

@@ -120,9 +120,11 @@ severity, the fix taken and the check that covers it.
      - CI
      - Per-step caps; .ci/run prints the time of each step.
      - ``test_ci_step_prints_time``. .ci/run on a clean clone of commit
-       81b5595 under ``taskset -c 0,1`` (2026-12-20): build 6 s, unit tests
-       128 s, sign-off 437 s, 575 s in all. The table step is not built
-       yet.
+       16780c1 with an empty HOME under ``taskset -c 0,1`` (2026-12-20):
+       build 8 s, unit tests 236 s, sign-off 2293 s, 2540 s in all, against
+       575 s for the first cut at commit 81b5595. The servo's extra mismatch
+       corners, start-up and pattern transients take most of it. The table
+       step is not built yet.
    * - F11
      - Retention falls short at ff and 85 C.
      - retention (stretch)

@@ -56,21 +56,21 @@ def test_missing_file_fails(tmp_path):
         spec_table.read_values(tmp_path / "none.csv")
 
 
+def beside(tmp_path, now, earlier, row):
+    before = tmp_path / "before.csv"
+    before.write_text(HEADER + earlier)
+    return spec_table.corner_table(spec_table.read_values(write(tmp_path, HEADER + now)), [row],
+                                   spec_table.read_values(before))
+
+
 def test_table_shows_earlier_run(tmp_path):
-    now = write(tmp_path, HEADER + full("iq", "uA", [1, 2, 3, 4, 5, 6, 7]))
-    earlier = tmp_path / "before.csv"
-    earlier.write_text(HEADER + full("iq", "uA", [9, 9, 9, 9, 9, 9, 9]))
-    body = spec_table.corner_table(spec_table.read_values(now), ["iq"],
-                                   spec_table.read_values(earlier))
+    body = beside(tmp_path, full("iq", "uA", [1, 2, 3, 4, 5, 6, 7]), full("iq", "uA", [9] * 7), "iq")
     assert "     - 9 / 1" in body and "     - 9 / 7" in body
 
 
 def test_table_marks_new_row(tmp_path):
-    now = write(tmp_path, HEADER + full("servo", "V", [1, 2, 3, 4, 5, 6, 7]))
-    earlier = tmp_path / "before.csv"
-    earlier.write_text(HEADER + full("iq", "uA", [9, 9, 9, 9, 9, 9, 9]))
-    body = spec_table.corner_table(spec_table.read_values(now), ["servo"],
-                                   spec_table.read_values(earlier))
+    body = beside(tmp_path, full("servo", "V", [1, 2, 3, 4, 5, 6, 7]), full("iq", "uA", [9] * 7),
+                  "servo")
     assert "     - new / 1" in body
 
 
