@@ -19,6 +19,8 @@ iin   0 in dc 0 ac 1
 op
 let vos_mv = (v(in) - v(vref))*1000
 echo "vos_mv = $&vos_mv"
+* the sweep ends on a whole decade so its points fall on 1 MHz and 100 kHz;
+* the figures stop at 300 MHz
 ac dec 20 1 1g
 let zre = real(v(in))
 let zmag = mag(v(in))

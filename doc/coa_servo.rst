@@ -42,7 +42,8 @@ from the bias. The integrator is a symmetrical OTA on a 5 pF MOS capacitor
 pair's output current is mirrored into Rn from the p-well of M13 (wn) and into
 Rp from vdd to the n-well of M10 (wp). The resistor ratio sets the ratio of the
 two forward biases, and neither bias can pass the pair's tail current times
-its resistor, 0.26 V at tt and 0.28 V at ss_hot. MIM capacitors hold each well
+its resistor: with sv at vdd, 0.26 V at tt and 0.28 V at ss_hot (schematic of
+commit 67f84ce, servo plan, section 4). MIM capacitors hold each well
 to its own rail (26 x 26 um at wp, 19 x 19 um at wn), over 20 times the
 gate-to-well capacitance of its device.
 
@@ -72,7 +73,8 @@ the unit test ``test_servo_budget`` runs in CI.
        at 0.5 uA
      - 0
      - The chain current of the first cut, now sensed; I2B is 3.8 uA at tt
-       against I1 = 0.49 uA
+       against I1 = 0.49 uA (operating point of the schematic of commit
+       0f7e96f, by hand)
    * - Hold loops
      - MN1 to MN5 at sn, MP1 to MP5 and MSP at sp, Miller MIMs CHN and CHP
        (12 x 12 um)
@@ -212,11 +214,13 @@ servo at either clamp fails. Two benches are new and one was extended.
 Every operating point of the servoed cell takes several hundred Newton
 iterations (section 6), so the benches keep their operating points few. zin
 takes one AC sweep from 1 Hz to 1 GHz in place of two, which saved a quarter
-of its time at tt, sample 37, with the same figures to 0.1%. The pattern bench
+of its time at tt, sample 37 (by hand on the folder of the sign-off run of
+commit 0f7e96f), with the same figures to 0.1%. The pattern bench
 rewires its one copy from follower to zin bench between the transient and the
 AC runs, where it first ran a second copy through the whole transient. At tt
 and ff_hot the one-copy bench gave every figure within 0.2% or 0.01 mV of the
-two-copy bench of commit 0f7e96f, and took 138 s at tt. A maximum step of
+two-copy bench in the sign-off run of commit 0f7e96f, on that run's
+extracted netlist, and took 138 s at tt. A maximum step of
 100 ns in place of 20 ns moved vos_shift_mv at tt from -0.03 to -0.30 mV, so
 the step stays at 20 ns.
 
@@ -338,15 +342,17 @@ cmrr is 42.8 to 53.6 dB against 80 dB, unchanged from the first cut.
 
 The locked corners are seven points of an envelope that the amplifier must
 hold: any process section, vdd from 1.25 to 1.35 V and 0 to 85 C. The unit
-tests in tests/test_envelope.py run the schematic at further points of it.
-At fs, 1.25 V, 85 C the systematic offset is +5.5 mV (schematic), and the
-test stands as a listed expected failure. The reviewer of the servo schematic
-found further points outside the locked corners (design review, section 6,
-Q4 to Q11): oscillation with sv forced to its top, the least real part of Zin
-negative and ai_dc at 59.0 dB at sf, 1.35 V, 85 C in mismatch, rin_max over
-1 kohm and a well bias of 6 mV in mismatch at fs, 85 C, and 3.05 mV of
-offset from read pulses during the servo's settling at sf_cold. These were
-not run again here and stay listed.
+tests in tests/test_envelope.py run the schematic at further points of it. At
+fs, 1.25 V, 85 C the systematic offset is +5.51 mV (zin bench on the schematic
+by ``tools/simulate.py`` at commit 58b5b8e), and the test stands as a listed
+expected failure; it failed as expected in the CI run of commit 58b5b8e. The
+reviewer of the servo schematic, in its runs on the schematic of commit
+67f84ce, found further points outside the locked corners (design review,
+section 6, Q4 to Q11): oscillation with sv forced to
+its top, the least real part of Zin negative and ai_dc at 59.0 dB at sf, 1.35
+V, 85 C in mismatch, rin_max over 1 kohm and a well bias of 6 mV in mismatch
+at fs, 85 C, and 3.05 mV of offset from read pulses during the servo's
+settling at sf_cold. These were not run again here and stay listed.
 
 6. Simulator settings
 =====================
@@ -355,22 +361,25 @@ Every operating point in the sign-off and in ``tools/simulate.py`` starts with
 gmin stepping (``noopiter``) and with 1 Tohm from every node to ground
 (``rshunt``), set once in signoff/coa.toml. The kit's poly resistor model
 raises a function of its own voltage to a power, and on some mismatch samples
-of the extracted cell the plain Newton start overflowed it ("out of range for
-^") before the run produced any figure. Gmin stepping alone reached every
-sample but one, where it ended on a false point with the well driver's pair at
-97 V and rin at -659 ohm (tt, sample 37). With the shunt, that sample gave
--1.92 mV and 407 ohm, within 7 uV of a plain Newton run that converged. Five
-samples that plain Newton had failed gave offsets within 0.02 mV of their
-gmin-stepped runs, and one that had failed both ways (fs_cold, sample 17)
-gave 2.81 mV and 570 ohm. The pattern bench, whose two copies had stopped on
-their first transient step at ss_cold, ff_hot, sf_cold and fs_cold, runs at
-every corner with the same settings. Source stepping, tried on tt, sample 37, ended on a
-point where the integrator's inputs stood 53 mV apart while sv sat inside its
-range, which is no equilibrium of the servo, and gave rin of 1.89 kohm; it is
-not used. Without ``noopiter`` the shunt alone gave the same figures on
-all seven samples, but the plain Newton start failed on every operating point
-of tt, sample 37, before gmin stepping took over, which doubled the
-iterations.
+of the extracted cell an operating point overflowed it ("out of range for ^").
+
+In the sign-off run of commit 6fcd6c2, with a plain Newton start, five zin
+samples gave no figure (tt 17 and 29, ff_hot 4, fs_cold 8 and 15), and the
+pattern bench stopped on its first transient step at ss_cold, ff_hot, sf_cold
+and fs_cold. In the sign-off run of commit fcdde28, with gmin stepping alone,
+those five gave figures, but fs_cold 17 gave none, and tt 37 ended on a false
+point with the well driver's pair at 97 V, an offset of -17.7 mV and rin of
+-659 ohm. Re-run from the folders of that run with the shunt added (ngspice
+by hand, 2026-12-20), all seven samples gave figures: tt 37 gave -1.92 mV and
+407 ohm, within 7 uV of a plain Newton run with the shunt that converged, and
+fs_cold 17 gave 2.81 mV and 570 ohm. The sign-off run of commit 0f7e96f, the
+first with both settings, gave every figure at every sample and corner.
+
+Two other starts were tried by hand on tt 37 with the shunt. Source stepping
+ended on a point where the integrator's inputs stood 53 mV apart while sv sat
+inside its range, which is no equilibrium of the servo, and gave rin of 1.89
+kohm; it is not used. A plain Newton start failed on every operating point
+before gmin stepping took over, with twice the iterations of ``noopiter``.
 
 7. CI time
 ==========

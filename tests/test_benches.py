@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import subprocess
+import tomllib
 
 import pytest
 
@@ -202,5 +203,5 @@ def test_settings_missing_configuration_fails(tmp_path):
 def test_settings_garbled_configuration_fails(tmp_path):
     config = tmp_path / "garbled.toml"
     config.write_text("[spice\ninit = \n")
-    with pytest.raises(Exception):
+    with pytest.raises(tomllib.TOMLDecodeError):
         simulate.spice_settings(config)
