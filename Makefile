@@ -7,13 +7,30 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := design/coa/coa.spice design/coa/coa_gm.spice
 LAYOUT   := $(wildcard layout/*.tcl)
 
-.PHONY: all netlist layout test signoff figures gloop clean
+TABLES   := build/tables/index.json
+
+.PHONY: all tables small-table netlist layout test signoff figures gloop clean python-packages
 
 # ------------------------------------------------------------------------------
 # Main job
 # ------------------------------------------------------------------------------
 
-all: netlist layout
+all: tables netlist layout
+
+python-packages:
+	$(PYTHON) -c "import pytest, scipy, matplotlib" 2> /dev/null \
+	    || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest scipy matplotlib
+
+# gm/ID tables of the three devices at the seven corners, one ngspice run
+# for each device, length and corner, as many at a time as there are cores
+tables: $(TABLES)
+
+$(TABLES): recamp/gmid.py recamp/kit.py signoff/coa.limits.toml | python-packages
+	$(PYTHON) -m recamp tables --out build/tables
+
+# The small table of the unit tests, committed in tests/cases/gmid
+small-table: | python-packages
+	$(PYTHON) -m recamp tables --small --out tests/cases/gmid
 
 netlist: $(NETLISTS)
 
@@ -29,9 +46,7 @@ build/gds/coa.gds: $(LAYOUT) $(NETLISTS)
 # Checks
 # ------------------------------------------------------------------------------
 
-test:
-	$(PYTHON) -c "import pytest, scipy, matplotlib" 2> /dev/null \
-	    || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest scipy matplotlib
+test: python-packages
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout

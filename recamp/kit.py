@@ -1,0 +1,59 @@
+# ==============================================================================
+# kit.py              Locked corners and the kit's model files
+# ==============================================================================
+
+import os
+import tomllib
+from pathlib import Path
+
+from recamp import ROOT
+
+COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+MODELS = ["global", "fet", "bjt", "diodes", "resistors", "capacitors"]
+
+# The simulator settings of signoff/coa.toml, with the compatibility mode
+# that the sign-off sets for this kit: the mode changes how the kit's
+# mismatch draws are made, so a sample here is the sign-off's sample.
+KIT_INIT = ["set ngbehavior=hsa"]
+
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+def corners(limits=ROOT / "signoff/coa.limits.toml"):
+    with open(limits, "rb") as handle:
+        table = tomllib.load(handle)
+    return {row["name"]: row for row in table["corner"]}
+
+
+# ------------------------------------------------------------------------------
+# Model files
+# ------------------------------------------------------------------------------
+
+# The kit's sections tie resistors and capacitors to the typical corner, so
+# the models are assembled from its parts, with the res and cap corner of
+# the limits file, as the sign-off does. A deck of transistors alone may
+# leave out the other devices' models, which halves the time to read them.
+def model_lines(corner, mismatch=False, models=MODELS):
+    process = corner["process"]
+    res = corner.get("res", "nom")
+    cap = corner.get("cap", "nom")
+    rescap = "res_typical__cap_typical" if (res, cap) == ("nom", "nom") else f"res_{res}__cap_{cap}"
+    lines = [f".param MC_MM_SWITCH={int(mismatch)}", ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    files = [f"continuous/parameters_fet_{process}.spice",
+             f"continuous/parameters_res_{res}.spice",
+             f"continuous/parameters_cap_{cap}.spice"]
+    files += [f"continuous/models_{name}.spice" for name in models]
+    files += [f"corners/{process}.spice"]
+    if list(models) == MODELS:
+        files += [f"corners/{process}/specialized_cells.spice",
+                  f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
+    return lines + [f".include {COMBINED / name}" for name in files]
+
+
+def spice_settings(config=ROOT / "signoff/coa.toml"):
+    with open(config, "rb") as handle:
+        spice = tomllib.load(handle).get("spice", {})
+    return KIT_INIT + list(spice.get("init", [])), spice.get("options", "")
