@@ -102,12 +102,18 @@ severity, the fix taken and the check that covers it.
      - The gm/ID grid stopped short of the operating points.
      - the sizing
      - Grid to VSB 1.35 V and VDS 0.01 V.
-     - Open: the sizer is not built yet (recamp:sizer).
+     - The tables reach VSB 1.35 V and VDS 10 mV (doc/gmid_tables.rst).
+       ``tests/test_gmid.py`` checks lookups just past each edge of each
+       axis, and missing and garbled tables, which all fail with named
+       errors. The sizing itself is open (recamp:sizer).
    * - F8
      - The rin prediction is ill-conditioned near G = 0.9.
      - CI
      - Compare r, gm5/gm6 and G, and the two-node model.
-     - Open: the sizer is not built yet (recamp:sizer).
+     - The two-node model is built (``recamp.equations``) and agrees with an
+       ngspice run of the same network with unequal halves (0.93 and 0.70)
+       within 0.01% (``test_two_node_model_matches_ngspice_with_unequal_halves``).
+       The prediction check is open (recamp:sizer).
    * - F9
      - The M10 fault as planned could not fail its row.
      - a required fault
@@ -124,7 +130,8 @@ severity, the fix taken and the check that covers it.
        build 8 s, unit tests 236 s, sign-off 2293 s, 2540 s in all, against
        575 s for the first cut at commit 81b5595. The servo's extra mismatch
        corners, start-up and pattern transients take most of it. The table
-       step is not built yet.
+       step took 151 s under ``taskset -c 0,1`` at commit 8c54333
+       (doc/gmid_tables.rst, section 4).
    * - F11
      - Retention falls short at ff and 85 C.
      - retention (stretch)
