@@ -7,7 +7,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import time
 import zipfile
 from concurrent.futures import ThreadPoolExecutor
@@ -17,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from recamp import ROOT
-from recamp.kit import COMBINED, corners, model_lines
+from recamp.kit import COMBINED, NgspiceError, corners, model_lines, ngspice
 
 TABLES = ROOT / "build/tables"
 QUANTITIES = ["id_w", "gm_w", "gds_w", "gmb_w", "cgg_w", "cgd_w", "cdd_w"]
@@ -250,23 +249,12 @@ def run_sweep(device, length, corner, grid, folder, timeout=600):
     """Sweep one device, length and corner in a run folder of its own."""
     if folder.exists():
         shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(sweep_deck(device, length, corner, grid))
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout, env=environment)
-    except FileNotFoundError as error:
-        raise TableError("ngspice is not installed") from error
-    except subprocess.TimeoutExpired as error:
-        raise TableError(f"ngspice timed out in {folder}") from error
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    fatal = re.search(r"(?im)^.*\b(error|failed)\b.*$", result.stdout + result.stderr)
-    if result.returncode != 0 or fatal:
-        reason = fatal.group(0) if fatal else f"exit {result.returncode}"
-        raise TableError(f"sweep of {device.name} L={length} at {corner['name']}: {reason} "
-                         f"(log in {folder})")
+        ngspice(folder, sweep_deck(device, length, corner, grid),
+                ["set ngbehavior=hsa", "set num_threads=1"], timeout)
+    except NgspiceError as error:
+        raise TableError(f"sweep of {device.name} L={length} at {corner['name']}: "
+                         f"{error}") from error
     table = collect(folder, device, grid)
     shutil.rmtree(folder)
     return table

@@ -3,6 +3,8 @@
 # ==============================================================================
 
 import os
+import re
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -15,6 +17,10 @@ MODELS = ["global", "fet", "bjt", "diodes", "resistors", "capacitors"]
 # that the sign-off sets for this kit: the mode changes how the kit's
 # mismatch draws are made, so a sample here is the sign-off's sample.
 KIT_INIT = ["set ngbehavior=hsa"]
+
+
+class NgspiceError(RuntimeError):
+    """ngspice is missing, timed out, or reported an error."""
 
 
 # ------------------------------------------------------------------------------
@@ -57,3 +63,32 @@ def spice_settings(config=ROOT / "signoff/coa.toml"):
     with open(config, "rb") as handle:
         spice = tomllib.load(handle).get("spice", {})
     return KIT_INIT + list(spice.get("init", [])), spice.get("options", "")
+
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+
+def ngspice(folder, deck, init, timeout=600):
+    """Run a deck in its own folder with one thread and return the output.
+
+    ngspice starts two OpenMP threads unless told otherwise, whatever
+    OMP_NUM_THREADS says; it reads .spiceinit from its working folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("".join(line + "\n" for line in init))
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout, env=environment)
+    except FileNotFoundError as error:
+        raise NgspiceError("ngspice is not installed") from error
+    except subprocess.TimeoutExpired as error:
+        raise NgspiceError(f"ngspice timed out in {folder}") from error
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    fatal = re.search(r"(?im)^.*\b(error|failed)\b.*$", result.stdout + result.stderr)
+    if result.returncode != 0 or fatal:
+        reason = fatal.group(0) if fatal else f"exit {result.returncode}"
+        raise NgspiceError(f"{reason} (log in {folder})")
+    return result.stdout

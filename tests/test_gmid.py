@@ -277,3 +277,21 @@ def test_table_capacitances_match_an_ac_run(tmp_path, table):
     assert point["cgg_w"] * 10 == pytest.approx(-values[0], rel=0.02)
     assert point["cgd_w"] * 10 == pytest.approx(values[1], rel=0.02)
     assert point["cdd_w"] * 10 == pytest.approx(-values[2], rel=0.02)
+
+
+# ------------------------------------------------------------------------------
+# Sweep runs that cannot finish
+# ------------------------------------------------------------------------------
+
+def test_sweep_without_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    corner = kit.corners()["tt"]
+    with pytest.raises(gmid.TableError, match="ngspice is not installed"):
+        gmid.run_sweep(gmid.DEVICES[DEVICE], 1.0, corner, gmid.SMALL, tmp_path / "run")
+
+
+def test_sweep_of_a_device_the_kit_lacks_fails(tmp_path):
+    corner = kit.corners()["tt"]
+    device = gmid.Device("nokit", 1, 10.0, (1.0,), "")
+    with pytest.raises(gmid.TableError, match=r"sweep of nokit L=1.0 at tt: .*log in"):
+        gmid.run_sweep(device, 1.0, corner, gmid.SMALL, tmp_path / "run")

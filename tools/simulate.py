@@ -3,10 +3,8 @@
 # ==============================================================================
 
 import argparse
-import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -14,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from recamp.kit import corners, model_lines, spice_settings  # noqa: E402,F401
+from recamp.kit import NgspiceError, corners, model_lines, ngspice, spice_settings  # noqa: E402,F401
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
@@ -63,28 +61,18 @@ def run(deck, corner_name, netlists, seed=None, folder=None, timeout=600, models
     own_folder = folder is None
     folder = Path(folder or tempfile.mkdtemp(prefix=f"sim_{corner_name}_"))
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(assemble(deck, corner, netlists, seed, models))
-    # ngspice starts two OpenMP threads unless told otherwise, whatever
-    # OMP_NUM_THREADS says; it reads .spiceinit from its working folder.
-    (folder / ".spiceinit").write_text("".join(line + "\n" for line in spice_settings()[0]))
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout, env=environment)
-    except FileNotFoundError as error:
-        raise SimulationError("ngspice is not installed") from error
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"ngspice timed out in {folder}") from error
-    (folder / "run.log").write_text(result.stdout + result.stderr)
+        output = ngspice(folder, assemble(deck, corner, netlists, seed, models),
+                         spice_settings()[0], timeout)
+    except NgspiceError as error:
+        raise SimulationError(f"{deck} at {corner_name}: {error}") from error
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-    fatal = re.search(r"(?im)^.*\b(error|failed)\b.*$", result.stdout + result.stderr)
-    if result.returncode != 0 or fatal or not figures:
-        reason = fatal.group(0) if fatal else f"exit {result.returncode}, {len(figures)} figures"
-        raise SimulationError(f"{deck} at {corner_name}: {reason} (log in {folder})")
+    if not figures:
+        raise SimulationError(f"{deck} at {corner_name}: 0 figures (log in {folder})")
     if own_folder:
         shutil.rmtree(folder, ignore_errors=True)
     return figures
