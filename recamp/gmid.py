@@ -187,8 +187,9 @@ def sweep_deck(device, length, corner, grid):
     return "\n".join(lines) + "\n"
 
 
-def read_sweep(path, device, grid):
-    """Rows of one wrdata file as a dict of arrays indexed [vds, vgs]."""
+def read_sweep(path, device):
+    """VGS, VDS and VSB of each row of one wrdata file, as magnitudes, and
+    the probed quantities."""
     if not path.is_file():
         raise TableError(f"missing sweep output {path}")
     try:
@@ -198,8 +199,8 @@ def read_sweep(path, device, grid):
     if data.shape[1] != 4 + len(PROBES):
         raise TableError(f"garbled sweep output {path}: {data.shape[1]} columns")
     sign = device.polarity
-    vgs, vds = sign * data[:, 1], sign * data[:, 2]
-    return vgs, vds, {name: data[:, 4 + index] for index, name in enumerate(PROBES)}
+    voltages = sign * data[:, 1], sign * data[:, 2], -sign * data[:, 3]
+    return voltages, {name: data[:, 4 + index] for index, name in enumerate(PROBES)}
 
 
 def fill(values, grid_axis, name, path):
@@ -219,7 +220,9 @@ def collect(folder, device, grid):
     for index in range(len(grid.vsb)):
         for part in ("fine", "coarse"):
             path = folder / f"vsb{index:02d}_{part}.txt"
-            vgs, vds, probe = read_sweep(path, device, grid)
+            (vgs, vds, vsb), probe = read_sweep(path, device)
+            if not np.allclose(vsb, grid.vsb[index], atol=1e-6):
+                raise TableError(f"vsb is not {grid.vsb[index]:g} V in {path}")
             column = fill(vgs, vgs_axis, "vgs", path)
             row = fill(vds, vds_axis, "vds", path)
             w = device.w

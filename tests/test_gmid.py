@@ -180,22 +180,37 @@ def test_garbled_sweep_output_fails(tmp_path):
     path = tmp_path / "vsb00_fine.txt"
     path.write_text("v(g) v(d)\n0.1 0.2 x\n")
     with pytest.raises(gmid.TableError, match="garbled sweep output"):
-        gmid.read_sweep(path, device, gmid.SMALL)
+        gmid.read_sweep(path, device)
     with pytest.raises(gmid.TableError, match="missing sweep output"):
-        gmid.read_sweep(tmp_path / "none.txt", device, gmid.SMALL)
+        gmid.read_sweep(tmp_path / "none.txt", device)
+
+
+def write_sweep(folder, rows_by_part):
+    for part, rows in rows_by_part.items():
+        np.savetxt(folder / f"vsb00_{part}.txt", rows, header="names", comments="")
+
+
+def sweep_rows(vds, vgs_values, vb=0.0):
+    return [[0.0, vgs, vds, vb] + [1e-6] * len(gmid.PROBES) for vgs in vgs_values]
 
 
 def test_sweep_with_a_point_missing_fails(tmp_path):
-    device = gmid.DEVICES[DEVICE]
     grid = gmid.Grid(vgs=(0.5, 0.525), vds_fine=(0.01,), vds_coarse=(0.25,), vsb=(0.0,))
-    columns = 4 + len(gmid.PROBES)
-    for part, vds in (("fine", 0.01), ("coarse", 0.25)):
-        rows = [[0.0, vgs, vds, 0.0] + [1e-6] * (columns - 4) for vgs in (0.5, 0.525)]
-        if part == "coarse":
-            rows = rows[:1]
-        np.savetxt(tmp_path / f"vsb00_{part}.txt", rows, header="names", comments="")
+    write_sweep(tmp_path, {"fine": sweep_rows(0.01, (0.5, 0.525)),
+                           "coarse": sweep_rows(0.25, (0.5,))})
     with pytest.raises(gmid.TableError, match="points missing"):
-        gmid.collect(tmp_path, device, grid)
+        gmid.collect(tmp_path, gmid.DEVICES[DEVICE], grid)
+
+
+def test_sweep_at_the_wrong_body_bias_fails(tmp_path):
+    grid = gmid.Grid(vgs=(0.5, 0.525), vds_fine=(0.01,), vds_coarse=(0.25,), vsb=(0.0,))
+    write_sweep(tmp_path, {"fine": sweep_rows(0.01, (0.5, 0.525), vb=-0.1),
+                           "coarse": sweep_rows(0.25, (0.5, 0.525), vb=-0.1)})
+    with pytest.raises(gmid.TableError, match="vsb is not 0 V"):
+        gmid.collect(tmp_path, gmid.DEVICES[DEVICE], grid)
+    write_sweep(tmp_path, {"fine": sweep_rows(0.01, (0.5, 0.525)),
+                           "coarse": sweep_rows(0.25, (0.5, 0.525))})
+    assert gmid.collect(tmp_path, gmid.DEVICES[DEVICE], grid)["id_w"].shape == (1, 2, 2)
 
 
 # ------------------------------------------------------------------------------
