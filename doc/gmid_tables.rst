@@ -169,14 +169,15 @@ six nodes (in, g5, g7, d5, d7, vr) with the chain M2, M3 as an admittance
 gm2 gm3 / (gm2 + gm3) between g5 and g7, Rv at vr, and a capacitance at d5 and
 d7 for the pole of each mirror.
 
-The tests check every equation with round numbers worked by hand, and the
-two-node model in three ways. With equal halves, no chain and no output
-conductance it gives (1 - G) / (gm5 + gm7), with Rv it follows G (1 + (gm6 +
-gm8) Rv) exactly, and at the pole of the mirrors it gives the hand value. With
-unequal halves (nfet side 0.93, pfet side 0.70, as in finding F8) it agrees
-with an ngspice AC run of the same network of controlled sources
-(tests/cases/two_node.spice) within 0.01% at 1 Hz and 1 MHz. For that case
-the paper's equations (2) to (4) give 867 ohm and the network 1056 ohm.
+The tests check every equation on round numbers against a hand calculation
+written in the test, and the two-node model in three ways. With equal halves,
+no chain and no output conductance it gives (1 - G) / (gm5 + gm7), with Rv it
+follows G (1 + (gm6 + gm8) Rv) exactly, and at the pole of the mirrors it
+gives the hand value. With unequal halves (nfet side 0.93, pfet side 0.70, as
+in finding F8) it agrees with an ngspice AC run of the same network of
+controlled sources (tests/cases/two_node.spice) within 0.01% at 1 Hz and
+1 MHz. For that case the paper's equations (2) to (4) give 867 ohm and the
+network 1056 ohm.
 
 4. Run time
 ===========
