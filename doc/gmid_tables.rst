@@ -141,7 +141,10 @@ within 15% of A_VT / sqrt(W L).
 In the same one-off comparison of section 2, lookups between grid points at
 swept lengths stayed within 1% in ID and gm wherever VDS was 0.1 V or more,
 and missed by 5.7% in deep weak inversion at VDS = 15 mV and VSB = 1.25 V,
-where the current still rises steeply with VDS.
+where the current still rises steeply with VDS. The unit tests keep one such
+point as a listed miss (``weak_inversion_low_vds``, a strict expected
+failure): 5.6% in ID at L = 1 um, VGS 0.2125 V, VDS 15 mV and VSB 0.15 V,
+against the bound of 2%.
 
 2.2 Small table
 ---------------

@@ -267,9 +267,19 @@ def device_point(tmp_path, l, vgs, vds, vsb):
     return abs(values[0]) / 10, values[1] / 10
 
 
-@pytest.mark.parametrize("bias", [dict(l=1.0, vgs=0.6, vds=0.4, vsb=0.2),
-                                  dict(l=0.5, vgs=0.6125, vds=0.33, vsb=0.15)],
-                         ids=["grid_point", "between_grid_points"])
+# Listed miss: in weak inversion below about 3 kT/q of VDS the current still
+# rises steeply with VDS, and a point midway between the 10 and 20 mV rows
+# misses the operating point by 5.6%.
+WEAK_LOW_VDS = pytest.param(dict(l=1.0, vgs=0.2125, vds=0.015, vsb=0.15),
+                            id="weak_inversion_low_vds",
+                            marks=pytest.mark.xfail(strict=True, reason="5.6% at VDS = 15 mV"))
+
+
+@pytest.mark.parametrize("bias", [pytest.param(dict(l=1.0, vgs=0.6, vds=0.4, vsb=0.2),
+                                               id="grid_point"),
+                                  pytest.param(dict(l=0.5, vgs=0.6125, vds=0.33, vsb=0.15),
+                                               id="between_grid_points"),
+                                  WEAK_LOW_VDS])
 def test_table_point_matches_an_operating_point(tmp_path, table, bias):
     current, gm = device_point(tmp_path, **bias)
     point = table.point(bias["l"], bias["vds"], bias["vsb"], vgs=bias["vgs"])
