@@ -129,9 +129,11 @@ severity, the fix taken and the check that covers it.
        16780c1 with an empty HOME under ``taskset -c 0,1`` (2026-12-20):
        build 8 s, unit tests 236 s, sign-off 2293 s, 2540 s in all, against
        575 s for the first cut at commit 81b5595. The servo's extra mismatch
-       corners, start-up and pattern transients take most of it. The table
-       step took 151 s under ``taskset -c 0,1`` at commit 8c54333
-       (doc/gmid_tables.rst, section 4).
+       corners, start-up and pattern transients take most of it. With the
+       table step, .ci/run on a clean clone of commit 9324be2 under
+       ``taskset -c 0,1`` (2026-12-20) took 2844 s: tables 192 s, build 9 s,
+       unit tests 279 s, sign-off 2361 s. The unit tests run over the plan's
+       cap of 3 minutes for their step.
    * - F11
      - Retention falls short at ff and 85 C.
      - retention (stretch)

@@ -187,5 +187,7 @@ network 1056 ohm.
 
 The table step took 151 s from an empty build/tables on two cores, measured
 with ``rm -rf build/tables && time taskset -c 0,1 make tables`` on the tree of
-commit 8c54333 (2 jobs, 126 ngspice runs). The cap is 8 minutes. .ci/run
-prints the step's time on its line ``step tables``.
+commit 8c54333 (2 jobs, 126 ngspice runs), and 192 s as the step of a whole
+.ci/run on a clean clone of commit 9324be2 under ``taskset -c 0,1``, which
+took 2844 s in all. The cap is 8 minutes. .ci/run prints the step's time on
+its line ``step tables``.
