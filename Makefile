@@ -22,7 +22,8 @@ python-packages:
 	    || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest scipy matplotlib
 
 # gm/ID tables of the three devices at the seven corners, one ngspice run
-# for each device, length and corner, as many at a time as there are cores
+# for each device, length and corner, as many at a time as the cores that
+# the process may use
 tables: $(TABLES)
 
 $(TABLES): recamp/gmid.py recamp/kit.py signoff/coa.limits.toml | python-packages

@@ -169,8 +169,9 @@ The project adds the loop gain of each half (the term that equations (3) and
 loop gain raised by a return-node resistance Rv, G (1 + (gm6 + gm8) Rv), and
 the two-node input model of finding F8. The model solves the input stage's
 six nodes (in, g5, g7, d5, d7, vr) with the chain M2, M3 as an admittance
-gm2 gm3 / (gm2 + gm3) between g5 and g7, Rv at vr, and a capacitance at d5 and
-d7 for the pole of each mirror.
+gm2 gm3 / (gm2 + gm3) between g5 and g7, Rv at vr, a capacitance at d5 and d7
+for the pole of each mirror, and the body transconductance of M5 and M7,
+whose wells sit at vr.
 
 The tests check every equation on round numbers against a hand calculation
 written in the test, and the two-node model in three ways. With equal halves,
@@ -180,7 +181,7 @@ gives the hand value. With unequal halves (nfet side 0.93, pfet side 0.70, as
 in finding F8) it agrees with an ngspice AC run of the same network of
 controlled sources (tests/cases/two_node.spice) within 0.01% at 1 Hz and
 1 MHz. For that case the paper's equations (2) to (4) give 867 ohm and the
-network 1056 ohm.
+network 894 ohm.
 
 4. Run time
 ===========

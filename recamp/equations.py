@@ -127,7 +127,8 @@ class InputStage:
     Nodes: in, g5, g7, d5, d7 and vr. The chain M2, M3 joins g5 and g7, and
     Rv ties vr to ground. cd5 and cd7 set the pole of the mirrors M9 to M10
     and M12 to M13. g5_load and g7_load are conductances at the gate nodes
-    that the paper's model lacks."""
+    that the paper's model lacks. gmb5 and gmb7 act between in and the wells
+    of the followers, which sit at vr."""
     gm5: float
     gm6: float
     gm7: float
@@ -138,6 +139,8 @@ class InputStage:
     gm13: float
     gm2: float = 0.0
     gm3: float = 0.0
+    gmb5: float = 0.0
+    gmb7: float = 0.0
     gds5: float = 0.0
     gds6: float = 0.0
     gds7: float = 0.0
@@ -163,7 +166,7 @@ def input_admittance_matrix(stage, frequency=0.0):
     matrix = np.zeros((len(NODES), len(NODES)), dtype=complex)
 
     def conductance(a, b, g):
-        for x, y, sign in ((a, b, 1), (b, a, -1)):
+        for x, y in ((a, b), (b, a)):
             if x is not None:
                 matrix[index[x], index[x]] += g
                 if y is not None:
@@ -182,8 +185,10 @@ def input_admittance_matrix(stage, frequency=0.0):
     p = stage
     # Followers: M5 from d5 to in, M7 from in to d7
     transconductance("d5", "in", "g5", "in", p.gm5)
+    transconductance("d5", "in", "vr", "in", p.gmb5)
     conductance("d5", "in", p.gds5)
     transconductance("in", "d7", "in", "g7", p.gm7)
+    transconductance("in", "d7", "in", "vr", p.gmb7)
     conductance("in", "d7", p.gds7)
 
     # Mirror inputs M9 and M12 as diodes, with the pole capacitances

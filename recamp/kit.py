@@ -40,7 +40,8 @@ def corners(limits=ROOT / "signoff/coa.limits.toml"):
 # The kit's sections tie resistors and capacitors to the typical corner, so
 # the models are assembled from its parts, with the res and cap corner of
 # the limits file, as the sign-off does. A deck of transistors alone may
-# leave out the other devices' models, which halves the time to read them.
+# leave out the other devices' models: an operating point then takes 0.36 s
+# in place of 1.0 s here, most of it reading the kit.
 def model_lines(corner, mismatch=False, models=MODELS):
     process = corner["process"]
     res = corner.get("res", "nom")

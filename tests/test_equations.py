@@ -174,7 +174,7 @@ def read_params(path):
 def test_two_node_model_matches_ngspice_with_unequal_halves(tmp_path):
     deck = CASES / "two_node.spice"
     values = read_params(deck)
-    assert len(values) == 21
+    assert len(values) == 23
     stage = eq.InputStage(**values)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
                             text=True, timeout=60)
@@ -185,12 +185,12 @@ def test_two_node_model_matches_ngspice_with_unequal_halves(tmp_path):
         assert model.real == pytest.approx(real, rel=1e-4)
         assert model.imag == pytest.approx(imaginary, rel=1e-4, abs=1e-3)
 
-    # The paper's equations (2) to (4) leave out the chain and Rv and give
-    # 867 ohm against the network's 1056 ohm
+    # The paper's equations (2) to (4) leave out the chain, Rv and the body
+    # transconductance of the followers, and give 867 ohm against 894 ohm
     paper = eq.rin_halves(
         eq.rin_nfet_half(values["gm5"], values["gm6"], values["gm9"], values["gm10"],
                          values["gds5"], values["gds6"], values["gds9"], values["gds10"]),
         eq.rin_pfet_half(values["gm7"], values["gm8"], values["gm12"], values["gm13"],
                          values["gds7"], values["gds8"], values["gds12"], values["gds13"]))
     assert paper == pytest.approx(867.2, abs=0.5)
-    assert numbers[0] == pytest.approx(1056.2, abs=0.5)
+    assert numbers[0] == pytest.approx(894.4, abs=0.5)

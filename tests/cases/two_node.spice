@@ -6,7 +6,7 @@
 
 .param gm5=100e-6 gm6=100e-6 gm9=100e-6 gm10=93e-6
 .param gm7=100e-6 gm8=100e-6 gm12=100e-6 gm13=70e-6
-.param gm2=100e-6 gm3=100e-6
+.param gm2=100e-6 gm3=100e-6 gmb5=20e-6 gmb7=15e-6
 .param gds5=1e-6 gds6=2e-6 gds9=0.5e-6 gds10=1.5e-6
 .param gds7=1.2e-6 gds8=2.5e-6 gds12=0.4e-6 gds13=1e-6
 .param rv=20 cd5=2e-12 cd7=4e-12
@@ -14,10 +14,12 @@
 * Signal current into in
 iin   0   in   dc 0 ac 1
 
-* Followers
+* Followers, with their wells at vr
 g5    d5  in   g5  in   {gm5}
+gb5   d5  in   vr  in   {gmb5}
 r5    d5  in   {1/gds5}
 g7    in  d7   in  g7   {gm7}
+gb7   in  d7   in  vr   {gmb7}
 r7    in  d7   {1/gds7}
 
 * Mirror inputs and their poles
