@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from recamp import ROOT
-from recamp.kit import COMBINED, NgspiceError, corners, model_lines, ngspice
+from recamp.kit import COMBINED, KIT_INIT, NgspiceError, corners, model_lines, ngspice
 
 TABLES = ROOT / "build/tables"
 QUANTITIES = ["id_w", "gm_w", "gds_w", "gmb_w", "cgg_w", "cgd_w", "cdd_w"]
@@ -254,7 +254,7 @@ def run_sweep(device, length, corner, grid, folder, timeout=600):
         shutil.rmtree(folder)
     try:
         ngspice(folder, sweep_deck(device, length, corner, grid),
-                ["set ngbehavior=hsa", "set num_threads=1"], timeout)
+                KIT_INIT + ["set num_threads=1"], timeout)
     except NgspiceError as error:
         raise TableError(f"sweep of {device.name} L={length} at {corner['name']}: "
                          f"{error}") from error
@@ -263,13 +263,13 @@ def run_sweep(device, length, corner, grid, folder, timeout=600):
     return table
 
 
-def write_table(path, device, corner, lengths, grid, parts, command):
+def write_table(path, device, corner, lengths, grid, parts, avt, command):
     arrays = {"l": np.array(lengths), "vsb": np.array(grid.vsb),
               "vds": np.array(grid.vds), "vgs": np.array(grid.vgs)}
     for name in QUANTITIES:
         arrays[name] = np.stack([parts[length][name] for length in lengths]).astype(np.float32)
     meta = {"device": device.name, "corner": corner["name"], "process": corner["process"],
-            "temp": corner["temp"], "w_um": device.w, "avt_v_um": kit_avt(device),
+            "temp": corner["temp"], "w_um": device.w, "avt_v_um": avt,
             "units": UNITS, "kit": str(COMBINED), "generator": command}
     arrays["meta"] = np.array(json.dumps(meta))
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -289,6 +289,7 @@ def build(out=TABLES, jobs=None, small=False, log=print):
                 for device in DEVICES.values() for corner in table.values()]
         command = "python -m recamp tables"
     work = [(device, length, corner) for device, lengths, corner in plan for length in lengths]
+    avt = {device.name: kit_avt(device) for device, _, _ in plan}
     jobs = jobs or len(os.sched_getaffinity(0))
     runs = out / "run"
     begin = time.monotonic()
@@ -306,7 +307,7 @@ def build(out=TABLES, jobs=None, small=False, log=print):
     for device, lengths, corner in plan:
         path = out / f"{device.name}_{corner['name']}.npz"
         write_table(path, device, corner, lengths, grid, parts[(device.name, corner["name"])],
-                    command)
+                    avt[device.name], command)
         written.append(path.name)
     if runs.exists() and not any(runs.iterdir()):
         runs.rmdir()

@@ -4,12 +4,12 @@
 
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from recamp import equations as eq
+from recamp import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
@@ -176,10 +176,9 @@ def test_two_node_model_matches_ngspice_with_unequal_halves(tmp_path):
     values = read_params(deck)
     assert len(values) == 23
     stage = eq.InputStage(**values)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=60)
-    numbers = [float(x) for x in re.findall(r"^\w+\(v\(in\)\) = (\S+)$", result.stdout, re.M)]
-    assert len(numbers) == 4, result.stdout
+    output = kit.ngspice(tmp_path, deck.read_text(), ["set num_threads=1"], timeout=60)
+    numbers = [float(x) for x in re.findall(r"^\w+\(v\(in\)\) = (\S+)$", output, re.M)]
+    assert len(numbers) == 4, output
     for frequency, (real, imaginary) in ((1.0, numbers[:2]), (1e6, numbers[2:])):
         model = eq.input_impedance(stage, frequency)
         assert model.real == pytest.approx(real, rel=1e-4)

@@ -4,7 +4,6 @@
 
 import json
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -29,11 +28,8 @@ def operating_point(tmp_path, lines, corner="tt"):
     settings = kit.corners()[corner]
     deck = (["* table check"] + kit.model_lines(settings, models=["global", "fet"])
             + [f".temp {settings['temp']}"] + lines + [".end"])
-    (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=120)
-    return [float(x) for x in re.findall(r"^\S+\s*=\s*([-+0-9.eE]+)\s*$", result.stdout, re.M)]
+    output = kit.ngspice(tmp_path, "\n".join(deck) + "\n", kit.KIT_INIT + ["set num_threads=1"])
+    return [float(x) for x in re.findall(r"^\S+\s*=\s*([-+0-9.eE]+)\s*$", output, re.M)]
 
 
 # ------------------------------------------------------------------------------
@@ -233,6 +229,13 @@ def test_kit_avt_without_its_term_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(gmid, "COMBINED", tmp_path)
     with pytest.raises(gmid.TableError, match="mismatch term"):
         gmid.kit_avt(gmid.DEVICES[DEVICE])
+
+
+def test_build_reads_the_kit_mismatch_before_it_sweeps(tmp_path, monkeypatch):
+    monkeypatch.setattr(gmid, "COMBINED", tmp_path / "nokit")
+    with pytest.raises(gmid.TableError, match="missing kit file"):
+        gmid.build(tmp_path / "tables", jobs=1, small=True)
+    assert not (tmp_path / "tables").exists()
 
 
 def test_kit_avt_matches_a_mismatch_run(tmp_path, table):
