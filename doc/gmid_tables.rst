@@ -129,22 +129,24 @@ out of order, raises ``TableError`` with the file's name. Nothing is clamped.
 2.1 Accuracy
 ------------
 
-The unit tests compare the committed small table (nfet_01v8_lvt at tt, L of
-0.5 and 1 um) with ngspice on the same models, in ``tests/test_gmid.py``. At a
-grid point the table gives the operating point's ID and gm exactly, and
-between grid points (VGS 0.6125 V, VDS 0.33 V, VSB 0.15 V) within 1%, against
-the test's bound of 2%. Cgg, Cgd
-and Cdd agree with the currents of an AC run at 1 MHz within 2%. The spread of
-ID over gm in 200 devices of 10/1 um, each with its own mismatch draw, is
-within 15% of A_VT / sqrt(W L).
+The unit tests in ``tests/test_gmid.py`` compare the committed small table
+(nfet_01v8_lvt at tt, L of 0.5 and 1 um) with ngspice on the same models.
+They passed in the .ci/run of commit 130ec48 with these bounds: ID and gm
+within 2% of an ngspice operating point at a grid point and between grid
+points (VGS 0.6125 V, VDS 0.33 V, VSB 0.15 V), Cgg, Cgd and Cdd within 2% of
+the currents of an AC run at 1 MHz, and the spread of ID over gm in 200
+devices of 10/1 um, each with its own mismatch draw, within 15% of
+A_VT / sqrt(W L). In the one-off comparison of section 2, the same two bias
+points missed by 0.0% and by 0.7% in ID and 1.0% in gm, and one run of the
+mismatch test with its figure printed gave 1.65 mV against 1.73 mV.
 
-In the same one-off comparison of section 2, lookups between grid points at
-swept lengths stayed within 1% in ID and gm wherever VDS was 0.1 V or more,
-and missed by 5.7% in deep weak inversion at VDS = 15 mV and VSB = 1.25 V,
-where the current still rises steeply with VDS. The unit tests keep one such
-point as a listed miss (``weak_inversion_low_vds``, a strict expected
-failure): 5.6% in ID at L = 1 um, VGS 0.2125 V, VDS 15 mV and VSB 0.15 V,
-against the bound of 2%.
+In the same one-off comparison, lookups between grid points at swept lengths
+stayed within 1% in ID and gm wherever VDS was 0.1 V or more, and missed by
+5.7% in deep weak inversion at VDS = 15 mV and VSB = 1.25 V, where the current
+still rises steeply with VDS. Run on the small table, it gave 5.6% in ID at
+L = 1 um, VGS 0.2125 V, VDS 15 mV and VSB 0.15 V. The unit tests keep that
+point as a listed miss (``weak_inversion_low_vds``, a strict expected failure
+against the bound of 2%).
 
 2.2 Small table
 ---------------

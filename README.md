@@ -13,7 +13,7 @@ Two commands set up and run everything on a machine of this project's kind, with
 | `make` | the main job: gm/ID tables, schematic netlists and the Magic layout of `coa` and `coa_gm` into build/ |
 | `make test` | the unit tests (pytest) |
 
-`make` and `make test` install the Python packages they use (pytest, scipy, matplotlib) when they are missing. `make tables` alone builds the gm/ID tables (about 2.5 minutes on two cores). `.ci/run` runs both commands from a clean clone, then signs off.
+`make` and `make test` install the Python packages they use (pytest, scipy, matplotlib) when they are missing. `make tables` alone builds the gm/ID tables (151 to 192 s on two cores, doc/gmid_tables.rst, section 4). `.ci/run` runs both commands from a clean clone, then signs off.
 
 ## 2. Sign-off
 
