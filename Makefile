@@ -8,14 +8,16 @@ NETLISTS := design/coa/coa.spice design/coa/coa_gm.spice
 LAYOUT   := $(wildcard layout/*.tcl)
 
 TABLES   := build/tables/index.json
+SIZING   := build/sizing/coa.json
 
-.PHONY: all tables small-table netlist layout test signoff figures gloop clean python-packages
+.PHONY: all tables small-table size netlist check-sizing layout test signoff predict figures \
+        gloop clean python-packages
 
 # ------------------------------------------------------------------------------
 # Main job
 # ------------------------------------------------------------------------------
 
-all: tables netlist layout
+all: tables size netlist layout
 
 python-packages:
 	$(PYTHON) -c "import pytest, scipy, matplotlib" 2> /dev/null \
@@ -33,11 +35,26 @@ $(TABLES): recamp/gmid.py recamp/kit.py signoff/coa.limits.toml | python-package
 small-table: | python-packages
 	$(PYTHON) -m recamp tables --small --out tests/cases/gmid
 
+# Sizing of coa from the budgets and the tables, then the netlists and the
+# layout from that one sizing. The tables are only needed to exist, so a
+# copy of the project with fresh file times does not sweep them again.
+size: $(SIZING)
+
+$(SIZING): recamp/design.py recamp/equations.py recamp/gmid.py recamp/kit.py | $(TABLES)
+	$(PYTHON) -m recamp size --out $(SIZING)
+
 netlist: $(NETLISTS)
+
+$(NETLISTS) &: $(SIZING)
+	$(PYTHON) -m recamp netlist --sizing $(SIZING)
+
+# The sizer's check of the loop gain at zero bias, both halves coupled
+check-sizing: $(SIZING)
+	$(PYTHON) -m recamp check --sizing $(SIZING)
 
 layout: build/gds/coa.gds
 
-build/gds/coa.gds: $(LAYOUT) $(NETLISTS)
+build/gds/coa.gds: $(LAYOUT) $(SIZING)
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/coa.tcl < /dev/null > build/layout/magic.log 2>&1 \
 	    || { tail -n 40 build/layout/magic.log; exit 1; }
@@ -52,6 +69,13 @@ test: python-packages
 
 signoff: layout
 	signoff run signoff/coa.toml
+
+# The sizer's predictions against ngspice on the generated netlist, after a
+# sign-off run whose 50 mismatch samples at tt give the offset sigma. RUN
+# names that run in the report; misses are listed and do not fail.
+JOBS ?= $(shell nproc)
+predict: $(SIZING)
+	$(PYTHON) -m recamp predict --sizing $(SIZING) --jobs $(JOBS) --run "$(RUN)"
 
 # Loop-break gains of the schematic at the seven corners (benches/gloop.sp)
 gloop: $(NETLISTS)

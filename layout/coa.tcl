@@ -7,7 +7,7 @@ foreach part {spice devices floorplan coa_place} {
     source [file join $here $part.tcl]
 }
 
-set design_dir  design/coa
+set sizing      build/sizing/coa.json
 set gds_dir     build/gds
 set mag_dir     build/layout
 set cells       {coa_gm coa}
@@ -19,8 +19,7 @@ set cells       {coa_gm coa}
 snap internal
 drc off
 file mkdir $gds_dir $mag_dir
-if {[catch {coa::read_spice [lmap cell $cells {file join $design_dir $cell.spice}]} \
-        circuits]} {
+if {[catch {coa::read_sizing $sizing $cells} circuits]} {
     puts stderr $circuits
     exit 1
 }

@@ -6,8 +6,8 @@
 # netlists with or without the leading X. A row holds one well, or several
 # wells side by side in the order given. Matched rows end in their dummies.
 # A transistor written NAME:FINGERS is drawn in parts, one of that many
-# fingers at each place it is listed, so M10 and M13 each get two wells on
-# their own net, one on either side of their mirror.
+# fingers at each place it is listed, and NAME:* in even shares, so M10 and
+# M13 each get two wells on their own net, one on either side of their mirror.
 
 # ------------------------------------------------------------------------------
 # Nets
@@ -69,9 +69,9 @@ set placement(coa) {
     {MCS   MO9  MO8  MO5  MO1  MO2  MS3  MO3  MO4  MO6  MO7  MS2}
     {RS    MCR  XCHN MS1  MN4  MN3  MN1  MN2  MN5  MP3  MP4  MSP  MP5  MP1
      MP2   XCHP}
-    {M15   M1   M10:7     MD9  M9   M11  MD10 M10:7}
+    {M15   M1   M10:*     MD9  M9   M11  MD10 M10:*}
     {MV10  MV9  MV8  MV11 MV7  MV6  MD5  M2   M2B  M5   M6   MD6  MD7  M3
      M3B   M7   M8   MD8}
-    {M16   M17  M4   M13:7     MD11 M12  M14  MD12 M13:7}
+    {M16   M17  M4   M13:*     MD11 M12  M14  MD12 M13:*}
     {MB1   MB2  MB5  MB7  MB9  MB4  MB6  MB3  MB8  MB10 CC   GM}
 }

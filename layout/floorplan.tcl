@@ -134,6 +134,25 @@ proc coa::arrange {cell circuits table supply ground} {
         dict set index [short_name [dict get $device name]] $device
     }
 
+    # NAME:* shares the fingers evenly over the listings, the first taking
+    # any remainder
+    set listings [dict create]
+    foreach names $table {
+        foreach entry $names {
+            lassign [split $entry :] name fingers
+            if {$fingers eq "*"} {dict incr listings [short_name $name]}
+        }
+    }
+    set shares [dict create]
+    dict for {key count} $listings {
+        if {![dict exists $index $key]} continue
+        set total [finger_count [dict get $index $key]]
+        set share [expr {$total / $count}]
+        set counts [lrepeat $count $share]
+        lset counts 0 [expr {$total - $share * ($count - 1)}]
+        dict set shares $key $counts
+    }
+
     set rows {}
     set placed [dict create]
     set parts  [dict create]
@@ -152,6 +171,11 @@ proc coa::arrange {cell circuits table supply ground} {
                 error "layout: $name is placed twice in $cell"
             }
             dict set placed $key 1
+            if {$fingers eq "*"} {
+                set taken [expr {[dict exists $parts $key] ? \
+                    [llength [dict get $parts $key]] : 0}]
+                set fingers [lindex [dict get $shares $key] $taken]
+            }
             if {$is_part} {
                 if {![string is integer -strict $fingers]} {
                     error "layout: $entry of the placement table has no finger count"

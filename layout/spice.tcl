@@ -1,5 +1,5 @@
 # ==============================================================================
-# spice.tcl           Subcircuit reader for the layout scripts
+# spice.tcl           Sizing reader for the layout scripts
 # ==============================================================================
 
 namespace eval coa {}
@@ -20,70 +20,31 @@ proc coa::microns {text} {
 }
 
 # ------------------------------------------------------------------------------
-# Reader
+# Sizing
 # ------------------------------------------------------------------------------
 
-# Returns a dict from subcircuit name to {ports {...} elements {...}}. Each
-# element is a dict with name, model and nets, plus its lower-case parameters.
-proc coa::read_spice {paths} {
-    set lines {}
-    foreach path $paths {
-        set handle [open $path r]
-        foreach line [split [read $handle] "\n"] {
-            set line [string trim $line]
-            if {$line eq "" || [string index $line 0] eq "*"} continue
-            regsub {\s;.*$} $line "" line
-            if {[string index $line 0] eq "+"} {
-                if {[llength $lines] == 0} continue
-                lset lines end "[lindex $lines end] [string range $line 1 end]"
-            } else {
-                lappend lines $line
-            }
-        }
-        close $handle
+# The sizer's JSON (python -m recamp size) holds the ports of every cell and
+# its elements, each with name, model, nets and lower-case parameters, so the
+# layout and the netlists come from one sizing.
+proc coa::read_sizing {path cells} {
+    package require json
+    if {![file isfile $path]} {
+        error "layout: missing sizing $path; run python -m recamp size"
     }
-
+    set handle [open $path r]
+    set document [json::json2dict [read $handle]]
+    close $handle
     set circuits [dict create]
-    set current  ""
-    foreach line $lines {
-        regsub -all {\s*=\s*} $line "=" line
-        set words [regexp -all -inline {\S+} $line]
-        set head  [string tolower [lindex $words 0]]
-
-        if {$head eq ".subckt"} {
-            set current [lindex $words 1]
-            set ports {}
-            foreach word [lrange $words 2 end] {
-                if {[string first "=" $word] < 0} {lappend ports $word}
-            }
-            dict set circuits $current [dict create ports $ports elements {}]
-            continue
+    foreach cell $cells {
+        if {![dict exists $document cells $cell elements]} {
+            error "layout: no cell $cell in $path"
         }
-        if {$head eq ".ends"} {
-            set current ""
-            continue
+        set elements {}
+        foreach element [dict get $document cells $cell elements] {
+            lappend elements [dict remove $element section]
         }
-        if {[string index $head 0] eq "."} continue
-        if {$current eq ""} continue
-        if {[string index $head 0] ne "x"} {
-            error "layout: element [lindex $words 0] in $current is not a\
-                   subcircuit call; only X lines are drawn"
-        }
-
-        set nodes {}
-        set element [dict create name [lindex $words 0]]
-        foreach word [lrange $words 1 end] {
-            if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
-                dict set element [string tolower $key] $value
-            } else {
-                lappend nodes $word
-            }
-        }
-        dict set element model [lindex $nodes end]
-        dict set element nets  [lrange $nodes 0 end-1]
-        set elements [dict get $circuits $current elements]
-        lappend elements $element
-        dict set circuits $current elements $elements
+        dict set circuits $cell [dict create ports [dict get $document cells $cell ports] \
+            elements $elements]
     }
     return $circuits
 }

@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-from recamp import gmid
+from recamp import design, gmid, predict
 
 
 def main(argv=None):
@@ -15,14 +15,56 @@ def main(argv=None):
     tables.add_argument("--out", default=str(gmid.TABLES))
     tables.add_argument("--jobs", type=int, help="ngspice processes at a time (default: the cores it may use)")
     tables.add_argument("--small", action="store_true", help="the small table of the unit tests")
+    size = commands.add_parser("size", help="size coa from the budgets into build/sizing")
+    size.add_argument("--out", default=str(design.SIZING))
+    size.add_argument("--tables", default=str(gmid.TABLES))
+    netlist = commands.add_parser("netlist", help="write design/coa from the sizing")
+    netlist.add_argument("--sizing", default=str(design.SIZING))
+    check = commands.add_parser("check", help="loop gain of the sized stage at zero bias")
+    check.add_argument("--sizing", default=str(design.SIZING))
+    check.add_argument("--tables", default=str(gmid.TABLES))
+    comparison = commands.add_parser("predict", help="compare the predictions with ngspice")
+    comparison.add_argument("--sizing", default=str(design.SIZING))
+    comparison.add_argument("--tables", default=str(gmid.TABLES))
+    comparison.add_argument("--jobs", type=int, default=2)
+    comparison.add_argument("--run", default="", help="the run named in the report")
     arguments = parser.parse_args(argv)
 
-    if arguments.command == "tables":
-        try:
+    try:
+        if arguments.command == "tables":
             gmid.build(arguments.out, arguments.jobs, arguments.small)
-        except gmid.TableError as error:
-            print(f"tables: {error}", file=sys.stderr)
-            return 1
+        elif arguments.command == "size":
+            sizing = design.run_size(arguments.out, arguments.tables)
+            print("\n".join(sizing.log))
+            print(design.corner_table(sizing.corners))
+            print(design.split_table(sizing.corners))
+            for problem in design.offset_budget(sizing.corners):
+                print(f"note: the offset budget is missed: {problem}")
+            short = design.fault_reach(sizing.corners)
+            if short:
+                listed = ", ".join(f"{corner} {gain:.3f}" for corner, gain in short.items())
+                print(f"note: with M10 at {design.FAULT_FACTOR} times the coupled G at zero "
+                      f"bias stays under {design.G_FAULT_FLOOR} at {listed}")
+            print(f"size: wrote {arguments.out}")
+        elif arguments.command == "netlist":
+            document = design.read_json(arguments.sizing)
+            for path in design.write_netlists(document["cells"]):
+                print(f"netlist: wrote {path}")
+        elif arguments.command == "check":
+            results, problems = design.run_check(arguments.sizing, arguments.tables)
+            print(design.check_table(results))
+            if problems:
+                for problem in problems:
+                    print(f"check: {problem}")
+                return 1
+            print("check: G at zero bias under the set point and G + 4 sigma under 1 "
+                  "at every corner")
+        elif arguments.command == "predict":
+            predict.run_predict(arguments.sizing, jobs=arguments.jobs, run=arguments.run,
+                                tables_folder=arguments.tables)
+    except (gmid.TableError, gmid.GridError, design.DesignError, predict.PredictError) as error:
+        print(f"{arguments.command}: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -125,7 +125,8 @@ class InputStage:
     """Small-signal parameters of the input stage (S, ohm, F).
 
     Nodes: in, g5, g7, d5, d7 and vr. The chain M2, M3 joins g5 and g7, and
-    Rv ties vr to ground. cd5 and cd7 set the pole of the mirrors M9 to M10
+    Rv ties vr to ground. gm2b and gm3b are the sense fingers of a split
+    chain, which share the midpoint m but draw from nodes held for AC. cd5 and cd7 set the pole of the mirrors M9 to M10
     and M12 to M13. g5_load and g7_load are conductances at the gate nodes
     that the paper's model lacks. gmb5 and gmb7 act between in and the wells
     of the followers, which sit at vr."""
@@ -139,6 +140,8 @@ class InputStage:
     gm13: float
     gm2: float = 0.0
     gm3: float = 0.0
+    gm2b: float = 0.0
+    gm3b: float = 0.0
     gmb5: float = 0.0
     gmb7: float = 0.0
     gds5: float = 0.0
@@ -204,8 +207,23 @@ def input_admittance_matrix(stage, frequency=0.0):
     # Feedback diodes M6 from g5 to vr and M8 from vr to g7, and the chain
     conductance("g5", "vr", p.gm6 + p.gds6)
     conductance("vr", "g7", p.gm8 + p.gds8)
-    conductance("g5", "g7", chain_admittance(p.gm2, p.gm3))
+    chain_in(matrix, index, p)
     return matrix
+
+
+def chain_in(matrix, index, p):
+    # The midpoint m is eliminated: it sits at the gm-weighted mean of g5 and
+    # g7, and only the diode fingers draw from g5 and feed g7.
+    total_n, total_p = p.gm2 + p.gm2b, p.gm3 + p.gm3b
+    if total_n <= 0 or total_p <= 0:
+        return
+    from_g5 = p.gm2 * total_p / (total_n + total_p)
+    into_g7 = p.gm3 * total_n / (total_n + total_p)
+    five, seven = index["g5"], index["g7"]
+    matrix[five, five] += from_g5
+    matrix[five, seven] -= from_g5
+    matrix[seven, five] -= into_g7
+    matrix[seven, seven] += into_g7
 
 
 def input_impedance(stage, frequency=0.0):
@@ -218,3 +236,58 @@ def input_impedance(stage, frequency=0.0):
     current = np.zeros(matrix.shape[0], dtype=complex)
     current[0] = 1.0
     return complex(np.linalg.solve(matrix, current)[0])
+
+
+# ------------------------------------------------------------------------------
+# Loop gain with both feedback mirrors broken
+# ------------------------------------------------------------------------------
+
+@dataclass
+class LoopGains:
+    """Return ratios at the breaks of M10 (g5) and M13 (g7)."""
+    matrix: np.ndarray
+
+    @property
+    def stage(self):
+        """The larger eigenvalue of the return-ratio matrix, the loop gain G."""
+        return float(max(np.linalg.eigvals(self.matrix).real))
+
+    @property
+    def g5(self):
+        """Return ratio at g5 with the loop at g7 closed."""
+        t = self.matrix.real
+        return float(t[0, 0] + t[0, 1] * t[1, 0] / (1 - t[1, 1]))
+
+    @property
+    def g7(self):
+        t = self.matrix.real
+        return float(t[1, 1] + t[1, 0] * t[0, 1] / (1 - t[0, 0]))
+
+
+def loop_gains(stage, frequency=0.0, in_held=True):
+    """Return ratios of the two feedback mirrors, with in held for AC.
+
+    A unit current is pushed into g5 (the sense of M10's drain current) or
+    drawn from g7 (that of M13), and the currents the broken mirrors would
+    return are read."""
+    from dataclasses import replace
+
+    broken = replace(stage, gm10=0.0, gm13=0.0)
+    matrix = input_admittance_matrix(broken, frequency)
+    keep = list(range(len(NODES)))
+    if stage.rv > 0:
+        matrix[-1, -1] += 1.0 / stage.rv
+    else:
+        keep.remove(NODES.index("vr"))
+    if in_held:
+        keep.remove(NODES.index("in"))
+    matrix = matrix[np.ix_(keep, keep)]
+    names = [NODES[k] for k in keep]
+    result = np.zeros((2, 2), dtype=complex)
+    for column, (node, sign) in enumerate((("g5", 1.0), ("g7", -1.0))):
+        current = np.zeros(len(keep), dtype=complex)
+        current[names.index(node)] = sign
+        volts = np.linalg.solve(matrix, current)
+        result[0, column] = -stage.gm10 * volts[names.index("d5")]
+        result[1, column] = stage.gm13 * volts[names.index("d7")]
+    return LoopGains(result)

@@ -57,6 +57,13 @@ class Device:
     lengths: tuple
     mismatch: str
     factor: str = "1"
+    table: str = ""
+
+    @property
+    def key(self):
+        """Name of the device's tables: the kit's name, with the finger width
+        where a device is swept at a width of its own."""
+        return self.table or self.name
 
 
 LVT_LENGTHS = (0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0)
@@ -80,6 +87,18 @@ DEVICES = {
         "1.37*swx_vth*(0.026*10/w+0.974)"),
 }
 
+# The kit's models are binned in W as well, so the narrow fingers of the
+# mirrors get tables at their own width: at 4.38 uA a pfet diode of 20 x 4/0.5
+# um sat 19 mV from one of 8 x 10/0.5 um, and an nfet of 20 x 2/1 um 7 mV from
+# 4 x 10/1 um (tt, by hand).
+NARROW = (Device("sky130_fd_pr__pfet_01v8_lvt", -1, 4.0, (0.5, 1.0),
+                 DEVICES["sky130_fd_pr__pfet_01v8_lvt"].mismatch,
+                 table="sky130_fd_pr__pfet_01v8_lvt_w4"),
+          Device("sky130_fd_pr__nfet_01v8_lvt", 1, 2.0, (0.5, 1.0),
+                 DEVICES["sky130_fd_pr__nfet_01v8_lvt"].mismatch,
+                 table="sky130_fd_pr__nfet_01v8_lvt_w2"))
+DEVICES.update({device.key: device for device in NARROW})
+
 
 def steps(start, stop, step):
     count = int(round((stop - start) / step))
@@ -101,7 +120,7 @@ class Grid:
 FULL = Grid(vgs=steps(0.0, 1.35, 0.025),
             vds_fine=steps(0.01, 0.2, 0.01),
             vds_coarse=steps(0.25, 1.35, 0.05),
-            vsb=steps(0.0, 1.3, 0.1) + (1.35,))
+            vsb=steps(-0.3, 1.3, 0.1) + (1.35,))
 
 # The table committed for the unit tests: one device at tt, two lengths, and
 # the full grid's steps over a part of its range.
@@ -188,8 +207,8 @@ def sweep_deck(device, length, corner, grid):
 
 
 def read_sweep(path, device):
-    """VGS, VDS and VSB of each row of one wrdata file, as magnitudes, and
-    the probed quantities."""
+    """VGS, VDS and VSB of each row of one wrdata file, signed as for an
+    nfet (a pfet's VSG, VSD and VBS), and the probed quantities."""
     if not path.is_file():
         raise TableError(f"missing sweep output {path}")
     try:
@@ -289,25 +308,25 @@ def build(out=TABLES, jobs=None, small=False, log=print):
                 for device in DEVICES.values() for corner in table.values()]
         command = "python -m recamp tables"
     work = [(device, length, corner) for device, lengths, corner in plan for length in lengths]
-    avt = {device.name: kit_avt(device) for device, _, _ in plan}
+    avt = {device.key: kit_avt(device) for device, _, _ in plan}
     jobs = jobs or len(os.sched_getaffinity(0))
     runs = out / "run"
     begin = time.monotonic()
 
     def one(item):
         device, length, corner = item
-        folder = runs / f"{corner['name']}_{device.name}_L{length:g}"
+        folder = runs / f"{corner['name']}_{device.key}_L{length:g}"
         return item, run_sweep(device, length, corner, grid, folder)
 
     parts = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         for (device, length, corner), result in pool.map(one, work):
-            parts.setdefault((device.name, corner["name"]), {})[length] = result
+            parts.setdefault((device.key, corner["name"]), {})[length] = result
     written = []
     for device, lengths, corner in plan:
-        path = out / f"{device.name}_{corner['name']}.npz"
-        write_table(path, device, corner, lengths, grid, parts[(device.name, corner["name"])],
-                    avt[device.name], command)
+        path = out / f"{device.key}_{corner['name']}.npz"
+        write_table(path, device, corner, lengths, grid, parts[(device.key, corner["name"])],
+                    avt[device.key], command)
         written.append(path.name)
     if runs.exists() and not any(runs.iterdir()):
         runs.rmdir()
@@ -408,6 +427,13 @@ class Table:
         result["vgs"] = vgs
         result["gm_id"] = result["gm_w"] / result["id_w"]
         return result
+
+    def current(self, l, vds, vsb, vgs):
+        """ID per um of W alone, for the many lookups of an operating-point
+        solve; the same checks as point()."""
+        length = self._length(l)
+        vds, vsb, vgs = self._check("vds", vds), self._check("vsb", vsb), self._check("vgs", vgs)
+        return float(self._at("id_w", length, vsb, vds, vgs)[0])
 
     def _gm_id(self, length, vds, vsb, vgs):
         return (self._at("gm_w", length, vsb, vds, vgs)

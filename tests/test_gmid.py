@@ -48,7 +48,7 @@ def test_small_table_names_its_command(table):
 def test_full_grid_reaches_the_operating_points():
     assert gmid.FULL.vgs[0] == 0 and gmid.FULL.vgs[-1] == 1.35 and len(gmid.FULL.vgs) == 55
     assert gmid.FULL.vds[0] == 0.01 and gmid.FULL.vds[-1] == 1.35
-    assert gmid.FULL.vsb[0] == 0 and gmid.FULL.vsb[-1] == 1.35 and len(gmid.FULL.vsb) == 15
+    assert gmid.FULL.vsb[0] == -0.3 and gmid.FULL.vsb[-1] == 1.35 and len(gmid.FULL.vsb) == 18
     assert np.all(np.diff(gmid.FULL.vds) > 0)
     assert max(np.diff(gmid.FULL.vds_fine)) < min(np.diff(gmid.FULL.vds_coarse))
 
