@@ -102,10 +102,12 @@ severity, the fix taken and the check that covers it.
      - The gm/ID grid stopped short of the operating points.
      - the sizing
      - Grid to VSB 1.35 V and VDS 0.01 V.
-     - The tables reach VSB 1.35 V and VDS 10 mV (doc/gmid_tables.rst).
-       ``tests/test_gmid.py`` checks lookups just past each edge of each
-       axis, and missing and garbled tables, which all fail with named
-       errors. The sizing itself is open (recamp:sizer).
+     - The tables reach VSB 1.35 V, a forward bias of 0.3 V and VDS 10 mV,
+       with tables of their own width for the narrow mirror fingers
+       (doc/gmid_tables.rst). ``tests/test_gmid.py`` checks lookups just past
+       each edge of each axis, and missing and garbled tables, which all fail
+       with named errors. The sizer (``recamp.design``) looks every device of
+       the input stage up at its own VDS and VSB (doc/coa_sizing.rst).
    * - F8
      - The rin prediction is ill-conditioned near G = 0.9.
      - CI
@@ -113,14 +115,21 @@ severity, the fix taken and the check that covers it.
      - The two-node model is built (``recamp.equations``) and agrees with an
        ngspice run of the same network with unequal halves (0.93 and 0.70)
        within 0.01% (``test_two_node_model_matches_ngspice_with_unequal_halves``).
-       The prediction check is open (recamp:sizer).
+       ``python -m recamp predict`` runs after sign-off in CI, compares G,
+       r, gm5/gm6 within 2%, the sign of 1 - G and every other figure with
+       the bound written in ``recamp.predict``, lists its misses in
+       design/coa/prediction.md and never stops the build
+       (doc/coa_sizing.rst, section 4). ``tests/test_predict.py`` holds the
+       bounds both ways and the 3% and 2x table errors.
    * - F9
      - The M10 fault as planned could not fail its row.
      - a required fault
      - Patch to the sizer with build = "make size netlist layout".
-     - Open: the fault waits for the sizer (recamp:fault:m10_oversized). The
-       servo takes up M10 at 2.5 times (section 5, R3, and section 6, Q2), so
-       the fault must fail on the loop gain that the sizer computes.
+     - Both entries are planted (tests/faults/m10_oversized.patch). The
+       sizer's check of G at zero bias fails on the patch
+       (m10_oversized_sizer). rin stays positive under the patch at every
+       corner, so the spec:rin_positive entry is not caught and stands in
+       signoff/pending (doc/coa_sizing.rst, section 5).
    * - F10
      - The CI time budget did not close on two cores.
      - CI
@@ -478,8 +487,9 @@ the sign-off run of commit a83ff87 follows.
      - benches/gloop.sp and ``make gloop`` give the half and stage loop
        gains, schematic or extracted, with Blackman's rin against the intact
        rin. G is 0.86 to 0.92 after extraction.
-     - ``tests/test_loopgain.py`` on ideal coupled halves. The mapping within
-       2% is the sizer's (recamp:sizer).
+     - ``tests/test_loopgain.py`` on ideal coupled halves. The sizer's G
+       from the sensed chain current lies within 0.5% of the loop-break G of
+       the schematic at every corner (doc/coa_sizing.rst, section 2).
    * - S3
      - Sense in the stage, preferably the chain current against I1.
      - The chain is split, and its sensed part is held at the diode's drain
@@ -488,8 +498,11 @@ the sign-off run of commit a83ff87 follows.
        195 ohm (extracted).
    * - S4
      - The M10 fault at 2.5 times, judged on the faulted G.
-     - Not built; the servo takes up the fault (section 6, Q2).
-     - Open (recamp:fault:m10_oversized).
+     - Planted as two [[fault]] entries. The coupled G at zero bias with M10
+       at 2.5 times reaches 0.72 to 0.97, not 1.05: M10 runs out of VSD as
+       its current grows (doc/coa_sizing.rst, section 5).
+     - m10_oversized_sizer is caught; m10_oversized (spec:rin_positive) is
+       not and stands in signoff/pending.
    * - S5
      - 3 uA at tt and 4 uA at ff_hot for the servo.
      - 1.33 uA at tt and 1.17 uA at ff_hot (schematic of commit 0f7e96f).

@@ -8,7 +8,7 @@ gm/ID tables and equations of recamp
 
 The sizer looks every device up in tables swept by ngspice 45 on the kit's
 models, at the seven locked corners. ``make tables`` (``python -m recamp
-tables``) runs one ngspice process for each device, length and corner, 126 in
+tables``) runs one ngspice process for each device, length and corner, 154 in
 all, each in a run folder of its own under build/tables/run with one thread,
 as many at a time as the cores it may use. Each process loads the kit's
 combined library (its fet parameters and models with the corner's section)
@@ -24,7 +24,14 @@ The equations of the paper and the project's input model are in
 -----------
 
 The devices are swept at one width each, chosen near the finger width that
-the amplifier and the gain cell draw. The sweep table is below.
+the amplifier and the gain cell draw. The kit's lvt models are binned in W
+as well as L, with bin edges at 1, 3, 5 and 7 um, so the 6 um fingers of the
+mirrors M9 to M14 get tables of their own, which also serve the 5 um fingers
+of the output stage. The 10 um tables hold for fingers of 7 um and more, and
+the sizer refuses a finger width of another bin. At 4.38 uA a pfet diode of
+20 x 4/0.5 um sat 19 mV from one of 8 x 10/0.5 um, and an nfet diode of
+20 x 2/1 um 7 mV from 4 x 10/1 um (tt, one ngspice operating point by hand).
+The sweep table is below.
 
 .. list-table::
    :header-rows: 1
@@ -45,6 +52,14 @@ the amplifier and the gain cell draw. The sweep table is below.
      - 1
      - 0.5, 0.6, 0.75, 0.9
      - 10.14
+   * - sky130_fd_pr__pfet_01v8_lvt
+     - 6
+     - 0.5, 1
+     - 10.89
+   * - sky130_fd_pr__nfet_01v8_lvt
+     - 6
+     - 0.5, 1
+     - 5.456
 
 The kit varies only the threshold for mismatch, by sw_mm_vth0 / sqrt(L W m)
 in each device's subcircuit, and for the native device by a width term
@@ -56,7 +71,9 @@ found. A_VT of the native device holds at W = 1 um only.
 --------
 
 The grid reaches the operating points of the design review, finding F7: VSB
-up to 1.35 V and VDS down to 10 mV. It is listed below.
+up to 1.35 V and VDS down to 10 mV. It starts at a forward body bias of
+0.3 V, the most that the loop-gain servo gives the wells of M10 and M13. It is
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -71,11 +88,12 @@ up to 1.35 V and VDS down to 10 mV. It is listed below.
      - 43
      - 0.01 to 0.2 in 10 mV steps, 0.25 to 1.35 in 50 mV steps
    * - VSB
-     - 15
-     - 0 to 1.3 in 0.1 V steps, and 1.35
+     - 18
+     - -0.3 to 1.3 in 0.1 V steps, and 1.35
 
-Voltages are magnitudes: a pfet is swept with its source at ground and every
-other terminal taken negative.
+Voltages are signed as for an nfet: a pfet is swept with its source at ground
+and every other terminal taken the other way, so its VSB is VBS and a
+negative value is a forward bias.
 
 1.3 Stored quantities
 ---------------------
@@ -190,7 +208,10 @@ network 894 ohm.
 
 The table step took 151 s from an empty build/tables on two cores, measured
 with ``rm -rf build/tables && time taskset -c 0,1 make tables`` on the tree of
-commit 8c54333 (2 jobs, 126 ngspice runs), and 192 s as the step of a whole
-.ci/run on a clean clone of commit 9324be2 under ``taskset -c 0,1``, which
-took 2844 s in all. The cap is 8 minutes. .ci/run prints the step's time on
-its line ``step tables``.
+commit 8c54333 (2 jobs, 126 ngspice runs at 15 values of VSB), and 192 s as
+the step of a whole .ci/run on a clean clone of commit 9324be2 under
+``taskset -c 0,1``, which took 2844 s in all. The grid of 18 values of VSB and
+the two narrow devices make 154 runs with a fifth more points each; the
+two-core time of that table is given in the sizing report
+(doc/coa_sizing.rst, section 6). The cap is 8 minutes. .ci/run prints the
+step's time on its line ``step tables``.

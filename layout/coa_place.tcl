@@ -39,7 +39,7 @@ set net_classes(coa) {
     integrator      {sv sr so o1 o2 o3}
     well_driver     {wd wq wa wb}
     reference       {vref ra rb}
-    level_servo     {xa va tv}
+    level_servo     {xa va tv xa1 va1 vc}
 }
 
 # ------------------------------------------------------------------------------
@@ -64,8 +64,11 @@ set placement(coa_gm) {
 # g7, sn and sp over one or two channels. The output stage is on top, where
 # the port pins are.
 set placement(coa) {
-    {MV1   MV2  MV3  MCV  MRA3 MRB3 RRA  RRB  MV4  MV5  MRA1 MRB1 MRA2 MRB2}
-    {MW3   MW4  MW7  MW8  MW9  RP   RN   MW5  MW1  RW   MW2  MW6  CWP  CWN}
+    {MV1   MV2  MVC1 MVC2 MV3  MVB2 MCV  MRA3 MRB3 RRA  RRB}
+    {MV4:* MV5:* MVB1 MRA1 MRB1 MRA2 MRB2}
+    {MV4:* MV5:*}
+    {MW3   MW4  MW7  MW8  MW9}
+    {RP    RN   MW5  MW1  RW   MW2  MW6  CWP  CWN}
     {MCS   MO9  MO8  MO5  MO1  MO2  MS3  MO3  MO4  MO6  MO7  MS2}
     {RS    MCR  XCHN MS1  MN4  MN3  MN1  MN2  MN5  MP3  MP4  MSP  MP5  MP1
      MP2   XCHP}

@@ -608,7 +608,9 @@ proc coa::build_cell {cell circuits layouts table classes supply ground} {
     set number 0
     foreach row $rows {
         incr number
-        puts "layout: $cell row $number [dict get $row keys] [dict get $row names]"
+        set width [expr {[lindex [dict get $row bbox] 2] / 200.0}]
+        puts "layout: $cell row $number [format %.1f $width] um [dict get $row keys]\
+              [dict get $row names]"
     }
     return [dict create cell $cell bbox $bbox ports $ports pins [dict get $routed pins]]
 }

@@ -28,6 +28,9 @@ def main(argv=None):
     comparison.add_argument("--tables", default=str(gmid.TABLES))
     comparison.add_argument("--jobs", type=int, default=2)
     comparison.add_argument("--run", default="", help="the run named in the report")
+    tables_report = commands.add_parser("report", help="tables of doc/coa_sizing.rst")
+    tables_report.add_argument("--sizing", default=str(design.SIZING))
+    tables_report.add_argument("--run", default="", help="the run named in the tables")
     arguments = parser.parse_args(argv)
 
     try:
@@ -62,6 +65,8 @@ def main(argv=None):
         elif arguments.command == "predict":
             predict.run_predict(arguments.sizing, jobs=arguments.jobs, run=arguments.run,
                                 tables_folder=arguments.tables)
+        elif arguments.command == "report":
+            predict.run_report(arguments.sizing, run=arguments.run)
     except (gmid.TableError, gmid.GridError, design.DesignError, predict.PredictError) as error:
         print(f"{arguments.command}: {error}", file=sys.stderr)
         return 1

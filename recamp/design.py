@@ -34,10 +34,9 @@ class DesignError(RuntimeError):
 
 IBIAS = 1e-6               # reference current at ibias, drawn from the pin
 
-# Quiescent budget at tt (A)
+# Quiescent budget at tt (A) of the output stage; the input stage's current
+# follows from the servo's set point
 BUDGET = {
-    "chain":      4e-6,
-    "followers":  4e-6,
     "tail":       8e-6,
     "outputs":    24e-6,
 }
@@ -62,14 +61,13 @@ BIAS_HIGH = 0.26
 OFFSET_SYSTEMATIC = 1e-3
 OFFSET_SIGMA = 1.2e-3
 
-# Output stage: current gain K of equation (5), gain-bandwidth aim of (12)
+# Output stage: current gain K of equation (5)
 K_MIRROR = 3
-GBW_AIM = 1.0e6
 
 # Resistors of the well driver (xhigh_po, L in um) set the ratio of the two
-# forward biases
-RN_LENGTH = 160
-RP_LENGTH = 133
+# forward biases, trimmed to centre the systematic offset over the corners
+RN_LENGTH = 158
+RP_LENGTH = 150.3
 
 
 # ------------------------------------------------------------------------------
@@ -104,21 +102,21 @@ servo senses it. Both sense drains are held at the diode drains, so the
 split stays at one quarter in and out of saturation.
 """, """
 XM1   g5    ibias vdd vdd  pfet W={w_m1}   L=4    m=1
-XM2   g5    g5    m   vr   nfet W=10   L={l_n}    m={chain_n}
-XM2B  sn    g5    m   vr   nfet W=10   L={l_n}    m={sense_n}
-XM3   g7    g7    m   vr   pfet W=10   L={l_p}  m={chain_p}
-XM3B  sp    g7    m   vr   pfet W=10   L={l_p}  m={sense_p}
+XM2   g5    g5    m   vr   nfet W={w_n}   L={l_n}    m={chain_n}
+XM2B  sn    g5    m   vr   nfet W={w_n}   L={l_n}    m={sense_n}
+XM3   g7    g7    m   vr   pfet W={w_p}   L={l_p}  m={chain_p}
+XM3B  sp    g7    m   vr   pfet W={w_p}   L={l_p}  m={sense_p}
 XM4   g7    nb    vss vss  nfet W={w_m4}    L=4    m=1
 """),
     ("Followers and feedback diodes", None, """
-XM5   d5    g5    in  vr   nfet W=10   L={l_n}    m={follower_n}
-XM6   g5    g5    vr  vr   nfet W=10   L={l_n}    m={follower_n}
-XMD5  vr    vr    vr  vr   nfet W=10   L={l_n}    m=1
-XMD6  vr    vr    vr  vr   nfet W=10   L={l_n}    m=1
-XM7   d7    g7    in  vr   pfet W=10   L={l_p}  m={follower_p}
-XM8   g7    g7    vr  vr   pfet W=10   L={l_p}  m={follower_p}
-XMD7  vr    vr    vr  vr   pfet W=10   L={l_p}  m=1
-XMD8  vr    vr    vr  vr   pfet W=10   L={l_p}  m=1
+XM5   d5    g5    in  vr   nfet W={w_n}  L={l_n}    m={follower_n}
+XM6   g5    g5    vr  vr   nfet W={w_n}  L={l_n}    m={follower_n}
+XMD5  vr    vr    vr  vr   nfet W={w_n}  L={l_n}    m=1
+XMD6  vr    vr    vr  vr   nfet W={w_n}  L={l_n}    m=1
+XM7   d7    g7    in  vr   pfet W={w_p}  L={l_p}  m={follower_p}
+XM8   g7    g7    vr  vr   pfet W={w_p}  L={l_p}  m={follower_p}
+XMD7  vr    vr    vr  vr   pfet W={w_p}  L={l_p}  m=1
+XMD8  vr    vr    vr  vr   pfet W={w_p}  L={l_p}  m=1
 """),
     ("Mirrors, M10 and M13 in wells of their own", None, """
 XM9   d5    d5    vdd vdd  pfet W={w_pm}    L={l_pm}  m={mirror_p}
@@ -183,11 +181,11 @@ XMW2  vdd   vr    wb  vss  nfet W=2    L=2    m=1
 XMW5  wa    nb    vss vss  nfet W=1.5  L=4    m=1
 XMW6  wb    nb    vss vss  nfet W=1.5  L=4    m=1
 XRW   wa    wb    vss      xhigh L=280
-XMW3  wd    wd    vdd vdd  pfet W=16   L=16   m=1
-XMW4  wn    wd    vdd vdd  pfet W=16   L=16   m=1
-XMW7  wq    wd    vdd vdd  pfet W=16   L=16   m=1
-XMW8  wq    wq    vss vss  nfet W=16   L=16   m=1
-XMW9  wp    wq    vss vss  nfet W=16   L=16   m=1
+XMW3  wd    wd    vdd vdd  pfet W=16   L=16   m={driver_mirror}
+XMW4  wn    wd    vdd vdd  pfet W=16   L=16   m={driver_mirror}
+XMW7  wq    wd    vdd vdd  pfet W=16   L=16   m={driver_mirror}
+XMW8  wq    wq    vss vss  nfet W=16   L=16   m={driver_mirror}
+XMW9  wp    wq    vss vss  nfet W=16   L=16   m={driver_mirror}
 XRN   wn    vss   vss      xhigh L={rn_length}
 XRP   vdd   wp    vss      xhigh L={rp_length}
 """),
@@ -201,22 +199,34 @@ XM16  z     ncas  s16 vss  nfet W=10   L=6    m=6
 XM17  cc    vdd   z   vss  nfet W=2    L=0.5  m=1
 XCC   cc    vss   mim W={cc_side}  L={cc_side}  MF=1
 """),
-    ("Window midpoint reference", None, """
-XMRA1 ra1   ra1   vdd vdd  pfet W=10   L=1    m=2
-XMRA2 ra1   ra1   ra  ra   nfet W=10   L=1    m=1
+    ("Window midpoint reference", """
+Each diode is a finger replica of M9, M5, M7 or M12 at about their current
+density, so vref sits where the drain voltages of the followers and the
+mirrors balance.
+""", """
+XMRA1 ra1   ra1   vdd vdd  pfet W={w_pm}   L={l_pm}  m=4
+XMRA2 ra1   ra1   ra  ra   nfet W={w_n}   L={l_n}    m=1
 XMRA3 ra    nb    vss vss  nfet W=10   L=4    m=1
 XMRB1 rb    ibias vdd vdd  pfet W=20   L=4    m=1
-XMRB2 rb1   rb1   rb  rb   pfet W=10   L=0.5  m=2
-XMRB3 rb1   rb1   vss vss  nfet W=10   L=1    m=1
+XMRB2 rb1   rb1   rb  rb   pfet W={w_p}   L={l_p}  m=2
+XMRB3 rb1   rb1   vss vss  nfet W={w_rb3}   L={l_nm}    m=2
 XRRA  ra    vref  vss      xhigh L=175
 XRRB  vref  rb    vss      xhigh L=175
 """),
-    ("Return-node buffer: level servo", None, """
-XMV1  xa    vref  tv  vss  nfet W=10   L=2    m={buffer_pair}
-XMV2  va    vr    tv  vss  nfet W=10   L=2    m={buffer_pair}
+    ("Return-node buffer: level servo", """
+The pair is cascoded from a diode on its tail, so its two drains sit at one
+voltage whatever va does; uncascoded, va and xa differed by up to 0.44 V and
+put up to 5 mV of offset on vr.
+""", """
+XMV1  xa1   vref  tv  vss  nfet W=10   L=2    m={buffer_pair}
+XMV2  va1   vr    tv  vss  nfet W=10   L=2    m={buffer_pair}
+XMVC1 xa    vc    xa1 vss  nfet W=10   L=1    m=4
+XMVC2 va    vc    va1 vss  nfet W=10   L=1    m=4
+XMVB1 vc    ibias vdd vdd  pfet W=2    L=4    m=1
+XMVB2 vc    vc    tv  vss  nfet W=1    L=4    m=1
 XMV3  tv    nb    vss vss  nfet W=10   L=4    m=1
-XMV4  xa    xa    vdd vdd  pfet W=10   L=8    m=4
-XMV5  va    xa    vdd vdd  pfet W=10   L=8    m=4
+XMV4  xa    xa    vdd vdd  pfet W=10   L=8    m={buffer_load}
+XMV5  va    xa    vdd vdd  pfet W=10   L=8    m={buffer_load}
 XMCV  vss   va    vss vss  nfet W=10   L=10   m=1
 """),
     ("Return-node buffer: flipped voltage follower", None, """
@@ -284,6 +294,11 @@ MODELS = {"nfet": NFET, "pfet": PFET, "mim": MIM, "xhigh": XHIGH, "high": HIGH}
 # Device tables
 # ------------------------------------------------------------------------------
 
+# The lvt models are binned in W at 1, 3, 5 and 7 um. The 10 um tables hold
+# for fingers of 7 um and more, the 6 um tables for 5 to 7 um.
+BINS = ((7.0, None), (5.0, 6.0))
+
+
 class Tables:
     """The gm/ID tables of both lvt devices at every locked corner."""
 
@@ -296,8 +311,12 @@ class Tables:
         """The table of a model at a corner, at the finger width where the
         device is swept at that width (the kit bins its models in W)."""
         name = MODELS.get(model, model)
-        if finger is not None and f"{name}_w{finger:g}" in gmid.DEVICES:
-            name = f"{name}_w{finger:g}"
+        if finger is not None and name in (NFET, PFET):
+            width = next((table for low, table in BINS if finger >= low - 1e-9), "none")
+            if width == "none" or (width and f"{name}_w{width:g}" not in gmid.DEVICES):
+                raise DesignError(f"no table of {name} in the bin of {finger:g} um fingers")
+            if width:
+                name = f"{name}_w{width:g}"
         key = (name, corner)
         if key not in self._tables:
             self._tables[key] = gmid.load(name, corner, self.folder)
@@ -312,7 +331,7 @@ class Fet:
     l: float
     w: float
     shift: float = 0.0
-    finger: float = 10.0
+    finger: float = None
 
     def at(self, tables, corner, vgs, vds, vsb=0.0):
         table = tables(self.model, corner, self.finger)
@@ -346,29 +365,30 @@ NODES = ["g5", "g7", "m", "d5", "d7", "in"]
 def stage_devices(values):
     v = values
     return {
-        "M2":  Fet("nfet", v["l_n"], 10 * v["chain_n"]),
-        "M2B": Fet("nfet", v["l_n"], 10 * v["sense_n"]),
-        "M5":  Fet("nfet", v["l_n"], 10 * v["follower_n"]),
-        "M6":  Fet("nfet", v["l_n"], 10 * v["follower_n"]),
-        "M3":  Fet("pfet", v["l_p"], 10 * v["chain_p"]),
-        "M3B": Fet("pfet", v["l_p"], 10 * v["sense_p"]),
-        "M7":  Fet("pfet", v["l_p"], 10 * v["follower_p"]),
-        "M8":  Fet("pfet", v["l_p"], 10 * v["follower_p"]),
+        "M2":  Fet("nfet", v["l_n"], v["w_n"] * v["chain_n"], finger=v["w_n"]),
+        "M2B": Fet("nfet", v["l_n"], v["w_n"] * v["sense_n"], finger=v["w_n"]),
+        "M5":  Fet("nfet", v["l_n"], v["w_n"] * v["follower_n"], finger=v["w_n"]),
+        "M6":  Fet("nfet", v["l_n"], v["w_n"] * v["follower_n"], finger=v["w_n"]),
+        "M3":  Fet("pfet", v["l_p"], v["w_p"] * v["chain_p"], finger=v["w_p"]),
+        "M3B": Fet("pfet", v["l_p"], v["w_p"] * v["sense_p"], finger=v["w_p"]),
+        "M7":  Fet("pfet", v["l_p"], v["w_p"] * v["follower_p"], finger=v["w_p"]),
+        "M8":  Fet("pfet", v["l_p"], v["w_p"] * v["follower_p"], finger=v["w_p"]),
         "M9":  Fet("pfet", v["l_pm"], v["w_pm"] * v["mirror_p"], finger=v["w_pm"]),
         "M10": Fet("pfet", v["l_pm"], v["w_pm"] * v["feedback_p"], finger=v["w_pm"]),
         "M12": Fet("nfet", v["l_nm"], v["w_nm"] * v["mirror_n"], finger=v["w_nm"]),
         "M13": Fet("nfet", v["l_nm"], v["w_nm"] * v["feedback_n"], finger=v["w_nm"]),
-        "MS1": Fet("pfet", 1.0, 10 * v["sense_ratio"]),
-        "MS2": Fet("pfet", 1.0, 10.0),
+        "MS1": Fet("pfet", 1.0, 10 * v["sense_ratio"], finger=10),
+        "MS2": Fet("pfet", 1.0, 10.0, finger=10),
     }
 
 
-def reference_level(tables, corner, vdd):
+def reference_level(tables, corner, vdd, values):
     """vref, the midpoint of the two stacks of the window reference."""
-    pfet_a = Fet("pfet", 1.0, 20.0)
-    nfet_a = Fet("nfet", 1.0, 10.0)
-    pfet_b = Fet("pfet", 0.5, 20.0)
-    nfet_b = Fet("nfet", 1.0, 10.0)
+    v = values
+    pfet_a = Fet("pfet", v["l_pm"], 4 * v["w_pm"], finger=v["w_pm"])
+    nfet_a = Fet("nfet", v["l_n"], v["w_n"], finger=v["w_n"])
+    pfet_b = Fet("pfet", v["l_p"], 2 * v["w_p"], finger=v["w_p"])
+    nfet_b = Fet("nfet", v["l_nm"], 2 * v["w_rb3"], finger=v["w_rb3"])
     resistance = 175 / XHIGH_WIDTH * XHIGH_SHEET
     divider = 0.0
     for _ in range(4):
@@ -418,7 +438,7 @@ class StageModel:
         self.i4 = IBIAS * values["w_m4"] / 10
         self.i_ref = IBIAS * values["w_ms3"] / 10
         self.bias_ratio = values["rn_length"] / values["rp_length"]
-        self.vr = reference_level(tables, corner, self.vdd)
+        self.vr = reference_level(tables, corner, self.vdd, values)
         self.vsg_ref = self.devices["MS2"].vgs_for(tables, corner, self.i_ref)
 
     def currents(self, x):
@@ -633,9 +653,9 @@ def sigma_vt(tables, corner, fet):
 
 
 def offset_sigma(model, point, values):
-    """Sigma of the offset: the stage model's devices, the return-node
-    buffer's pair (one to one) and the output mirrors M11 and M14, which
-    move the balance of I5 and I7."""
+    """Sigma of the offset: the stage model's devices and the return-node
+    buffer's pair, one to one. The output mirrors M11 and M14 and the output
+    stage are left out."""
     parts = {}
     for name, slope in offset_sensitivities(model, point).items():
         parts[name] = abs(slope) * sigma_vt(model.tables, model.corner, model.devices[name])
@@ -653,22 +673,32 @@ CHOICES = {
     # Input stage at L = 1 um (nfet) and 0.5 um (pfet): weak inversion at
     # the stage current with gates short enough for the loop pole at g5, g7
     "l_n": 1.0, "l_p": 0.5,
-    # Followers: eight nfet fingers of 10 um, weak inversion at the stage
-    # current; the pfets at L = 0.5 um get twice as many
-    "follower_n": 8, "follower_p": 16,
+    # Followers and diodes: eight nfet fingers and sixteen pfet fingers, at
+    # the finger widths that the offset budget gives (section 3 of the
+    # sizing report); the chain follows them
+    "follower_n": 8, "follower_p": 16, "w_n": 20, "w_p": 15,
     # Mirrors: the pfets at L = 0.5 um save some 60 mV of VSG9 in the d5
-    # stack, the nfets at L = 1 um; 20 fingers of M9 and M12
-    "l_pm": 0.5, "l_nm": 1.0, "w_pm": 4, "w_nm": 2, "mirror_p": 20, "mirror_n": 20,
-    # Return-node buffer pair, eight fingers of 10/2 um each
-    "buffer_pair": 8,
+    # stack, the nfets at L = 1 um; 20 fingers of M9 and M12 at 6 um, the
+    # width that the offset budget gives. Fingers of 8 um on M9 to M11 made
+    # gmin stepping fail in most mismatch samples at ss_cold.
+    "l_pm": 0.5, "l_nm": 1.0, "w_pm": 6, "w_nm": 6, "mirror_p": 20, "mirror_n": 20,
+    # Reference: MRB3 is the replica of M12 at about its current density, in
+    # two fingers, because a 30 um finger leaves the middle of its diffusion
+    # over 15 um from the taps (latch-up rule LU.2)
+    "w_rb3": 15,
+    # Return-node buffer: pair of 10/2 um and load of 10/8 um fingers
+    "buffer_pair": 24, "buffer_load": 16,
+    # Well driver mirrors, 16/16 um fingers
+    "driver_mirror": 2,
     # Input pair of the output stage and the compensation capacitor
     "pair": 8, "cc_side": 50,
-    # Well capacitors (MIM side in um)
-    "cwp_side": 26, "cwn_side": 19,
+    # Well capacitors (MIM side in um), over 20 times the gate-to-well
+    # capacitance of M10 and M13
+    "cwp_side": 37, "cwn_side": 33,
     "rn_length": RN_LENGTH, "rp_length": RP_LENGTH,
 }
 
-SERVO_REFERENCE = 0.55e-6  # current of MS3 into the reference diode MS2
+SERVO_REFERENCE = 0.5e-6   # current of MS3 into the reference diode MS2
 CHAIN_SOURCE = 0.5e-6      # I1 and I4
 FEEDBACK_RANGE = range(10, 19, 2)
 SENSE_RANGE = range(6, 11)
@@ -693,6 +723,23 @@ def set_feedback(values, count):
     their two wells."""
     for side in ("p", "n"):
         values[f"feedback_{side}"] = 2 * round(count * values[f"mirror_{side}"] / 40)
+
+
+def set_point(values, tables):
+    """Finger count of MS1 that puts G at tt nearest G_SET, and that G."""
+    best = None
+    for ratio in SENSE_RANGE:
+        values["sense_ratio"] = ratio
+        model = StageModel(values, tables, "tt")
+        try:
+            gain = loop_gain(model.solve(), model).stage
+        except DesignError:
+            continue
+        if best is None or abs(gain - G_SET) < abs(best[1] - G_SET):
+            best = (ratio, gain)
+    if best is None:
+        raise DesignError("the servo finds no set point at tt")
+    return best
 
 
 def corner_bias(values, folder, corner):
@@ -728,42 +775,41 @@ def size(tables=None):
         values[f"chain_{side}"] = values[f"follower_{side}"] // 4
         values[f"sense_{side}"] = values[f"follower_{side}"] - values[f"chain_{side}"]
 
-    # output stage: tail and outputs from the budget, K from equation (5)
-    values["tail"] = round(BUDGET["tail"] / IBIAS * 10 / 10)
-    values["source"] = round(K_MIRROR * BUDGET["tail"] / 2 / IBIAS * 10 / 10)
+    # output stage: M18 (W/L = 10) carries IBIAS, and the tail M24 and the
+    # sources M30 and M31 are fingers of W/L = 10, each source K times half
+    # the tail; K from equation (5)
+    values["tail"] = round(BUDGET["tail"] / IBIAS)
+    values["source"] = round(BUDGET["outputs"] / 2 / IBIAS)
+    if values["source"] != round(K_MIRROR * values["tail"] / 2):
+        raise DesignError("the output budget is not K times the tail")
     values["k_in"] = 4
     values["k_out"] = K_MIRROR * values["k_in"]
 
-    # set point: sensed chain current that puts G at G_SET at tt
-    set_feedback(values, 14)
-    best = None
-    for ratio in SENSE_RANGE:
-        values["sense_ratio"] = ratio
-        model = StageModel(values, tables, "tt")
-        gain = loop_gain(model.solve(), model).stage
-        if best is None or abs(gain - G_SET) < abs(best[1] - G_SET):
-            best = (ratio, gain)
-    values["sense_ratio"] = best[0]
-    sizing.say(f"set point: MS1 at {best[0]} fingers, G = {best[1]:.3f} at tt")
-
-    # feedback mirrors: the largest even count (two wells, one on either side
-    # of the mirror) that leaves the servo at least BIAS_LOW at every corner
+    # set point and feedback mirrors, together: for each even count of M10
+    # and M13 (two wells, one on either side of the mirror) the finger count
+    # of MS1 whose sensed chain current puts G at tt nearest G_SET; of those,
+    # the largest count that leaves the servo BIAS_LOW to BIAS_HIGH of
+    # forward bias at every corner
     chosen = None
     for count in FEEDBACK_RANGE:
         set_feedback(values, count)
+        ratio, gain = set_point(values, tables)
+        values["sense_ratio"] = ratio
         try:
             biases = corner_biases(values, tables.folder, names)
         except DesignError:
             continue
         if min(biases) >= BIAS_LOW and max(biases) <= BIAS_HIGH:
-            chosen = (count, min(biases), max(biases))
+            chosen = (count, ratio, gain, min(biases), max(biases))
     if chosen is None:
         raise DesignError("no count of M10 and M13 keeps the servo's bias within "
                           f"{BIAS_LOW} to {BIAS_HIGH} V at every corner")
-    set_feedback(values, chosen[0])
+    count, values["sense_ratio"], gain, low, high = chosen
+    set_feedback(values, count)
+    sizing.say(f"set point: MS1 at {values['sense_ratio']} fingers, G = {gain:.3f} at tt")
     sizing.say(f"feedback mirrors: {values['feedback_p']} of {values['mirror_p']} and "
                f"{values['feedback_n']} of {values['mirror_n']} fingers, forward bias "
-               f"{chosen[1]:.3f} to {chosen[2]:.3f} V over the corners")
+               f"{low:.3f} to {high:.3f} V over the corners")
 
     evaluate(sizing, tables)
     return sizing

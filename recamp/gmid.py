@@ -87,16 +87,17 @@ DEVICES = {
         "1.37*swx_vth*(0.026*10/w+0.974)"),
 }
 
-# The kit's models are binned in W as well, so the narrow fingers of the
-# mirrors get tables at their own width: at 4.38 uA a pfet diode of 20 x 4/0.5
-# um sat 19 mV from one of 8 x 10/0.5 um, and an nfet of 20 x 2/1 um 7 mV from
-# 4 x 10/1 um (tt, by hand).
-NARROW = (Device("sky130_fd_pr__pfet_01v8_lvt", -1, 4.0, (0.5, 1.0),
+# The kit's models are binned in W as well as L, with bins from 1 to 3, 3 to
+# 5, 5 to 7 and 7 um up, so the 6 um fingers of the mirrors get tables of
+# their own: at 4.38 uA a pfet diode of 20 x 4/0.5 um sat 19 mV from one of
+# 8 x 10/0.5 um, and an nfet of 20 x 2/1 um 7 mV from 4 x 10/1 um (tt, by
+# hand). Fingers of 7 um and more share the bin of the 10 um tables.
+NARROW = (Device("sky130_fd_pr__pfet_01v8_lvt", -1, 6.0, (0.5, 1.0),
                  DEVICES["sky130_fd_pr__pfet_01v8_lvt"].mismatch,
-                 table="sky130_fd_pr__pfet_01v8_lvt_w4"),
-          Device("sky130_fd_pr__nfet_01v8_lvt", 1, 2.0, (0.5, 1.0),
+                 table="sky130_fd_pr__pfet_01v8_lvt_w6"),
+          Device("sky130_fd_pr__nfet_01v8_lvt", 1, 6.0, (0.5, 1.0),
                  DEVICES["sky130_fd_pr__nfet_01v8_lvt"].mismatch,
-                 table="sky130_fd_pr__nfet_01v8_lvt_w2"))
+                 table="sky130_fd_pr__nfet_01v8_lvt_w6"))
 DEVICES.update({device.key: device for device in NARROW})
 
 

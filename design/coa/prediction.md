@@ -2,7 +2,7 @@
 
 # Predictions of the sizer against ngspice
 
-Predictions of the sizer for the generated netlist design/coa/coa.spice, each beside ngspice on that netlist at the same corner (a run by hand on the working tree). A cell gives the prediction, the simulation and the miss; a miss past its bound is marked with an asterisk.
+Predictions of the sizer for the generated netlist design/coa/coa.spice, each beside ngspice on that netlist at the same corner (python -m recamp predict on commit 2396c04 with the mismatch samples of the sign-off run of that commit). A cell gives the prediction, the simulation and the miss; a miss past its bound is marked with an asterisk.
 
 | Figure | Unit | Bound | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|---|---|---|
