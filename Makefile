@@ -11,6 +11,7 @@ TABLES   := build/tables/index.json
 SIZING   := build/sizing/coa.json
 
 .PHONY: all tables small-table size netlist check-sizing layout test signoff predict figures \
+        sizing-figures \
         gloop clean python-packages
 
 # ------------------------------------------------------------------------------
@@ -88,6 +89,17 @@ gloop: $(NETLISTS)
 FIRST_CUT     := doc/data/coa_first_cut_values.csv
 FIRST_CUT_RUN := signoff run signoff/coa.toml of the first cut (commit aaba6af with the lock and simulator settings of commit 0f7e96f)
 FIGURE_ROWS   := iq,rin_max,rin_positive,ai_dc,pm,offset_systematic,cmrr,startup_ripple,startup_settled,startup_drift,servo_range,servo_drive,pattern_rin,pattern_offset,zin_passive,vr_rout_dc,vr_rout_1meg,vr_rout_10meg
+
+# The sizing report's figures beside the hand-sized servo design's, from the
+# sign-off run of commit a83ff87 kept in doc/data
+HAND      := doc/data/coa_hand_values.csv
+HAND_RUN  := signoff run signoff/coa.toml of the hand-sized servo design (commit a83ff87, run again on 2026-12-20)
+
+sizing-figures:
+	test -n "$(RUN)"
+	$(PYTHON) tools/spec_table.py build/signoff/coa/spec/values.csv --run "$(RUN)" \
+	    --before $(HAND) --before-run "$(HAND_RUN)" --rows $(FIGURE_ROWS) \
+	    > doc/coa_sizing_figures.rst
 
 figures:
 	test -n "$(RUN)"

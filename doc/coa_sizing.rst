@@ -10,12 +10,14 @@ Current-mode amplifier coa, sized
 and the gm/ID tables of the kit's devices at the seven locked corners, and
 writes the sizing to build/sizing/coa.json. The netlists design/coa/coa.spice
 and coa_gm.spice (``python -m recamp netlist``) and the Magic layout are made
-from that one file. The procedure reproduces the hand sizes of the servoed
-amplifier device for device, so the sized amplifier is the one of
-doc/coa_servo.rst. Its model of the input stage gives the loop gain G within
-0.5% of the loop-break simulation at every corner, and the sizer checks the
-servo's range, the margin of G and the M10 fault on it. The offset budget is
-not closed (section 3).
+from that one file. The sized amplifier keeps the topology and the servo of
+doc/coa_servo.rst and closes the systematic part of the offset budget: a
+reference made of finger replicas of the stage, a cascoded pair in the
+return-node buffer and larger matched devices bring the systematic offset of
+the schematic to within 0.85 mV at every corner, from -1.9 to +3.5 mV. The
+sizer's model of the input stage gives the loop gain G within 0.5% of the
+loop-break simulation at every corner, and the sizer checks the servo's
+range, the margin of G and the M10 fault on it.
 
 1. Procedure
 ============
@@ -35,36 +37,38 @@ up does so at all seven corners, at the device's own VDS and VSB.
      - Result
    * - I1, I4, MS3
      - Chain sources at half the reference current, the servo's reference at
-       0.55 uA, as width ratios of the bias mirrors at L = 4 um
-     - M1 10/4, M4 5/4, MS3 5.5/4 um
+       0.5 uA, as width ratios of the bias mirrors at L = 4 um
+     - M1 10/4, M4 5/4, MS3 5/4 um
    * - Chain split
      - A quarter of the chain fingers are the diodes at g5 and g7, the rest
        sense
-     - M2 2 and M2B 6 of 10/1 um; M3 4 and M3B 12 of 10/0.5 um
+     - M2 2 and M2B 6 of 20/1 um; M3 4 and M3B 12 of 15/0.5 um
    * - Output stage
      - Tail of 8 uA and outputs of 24 uA from the budget, K = 3 from
        equation (5)
      - M24 8, M30 and M31 12 fingers of 10/1 um; M26 4 and M27 12 fingers
-   * - Set point
-     - The finger count of MS1 whose sensed chain current puts G at tt
-       nearest 0.92, the highest G that leaves four sigma of mismatch
-       (0.012 each) and the model's 2% under 1
-     - 8 fingers, G = 0.921 at tt
-   * - M10 and M13
-     - The largest even count (two wells each) that leaves the servo at least
-       50 mV of forward bias at every corner and at most 260 mV, inside the
-       project row servo_range (20 to 280 mV)
-     - 14 of 20 fingers, 57 to 200 mV
+   * - Set point and M10, M13
+     - For each even count of M10 and M13 (two wells each), the finger count
+       of MS1 whose sensed chain current puts G at tt nearest 0.92, the
+       highest G that leaves four sigma of mismatch (0.012 each) and the
+       model's 2% under 1. Of these, the largest count that leaves the servo
+       at least 50 mV and at most 260 mV of forward bias at every corner,
+       inside the project row servo_range (20 to 280 mV)
+     - MS1 8 fingers, G = 0.921 at tt; M10 and M13 12 of 20 fingers, 57 to
+       200 mV
    * - Checks
      - G at zero bias under the set point, and G + 4 sigma under 1, at every
        corner; the offset budget
      - see sections 2 and 3
 
-The lengths, the finger widths, the follower counts, the mirror counts, the
-buffer's pair and the capacitors are fixed choices of the procedure, each
-with its reason in ``recamp/design.py``. With them the procedure gives back
-every device of the hand-sized servo design: the generated netlists differ
-from those of commit 676a994 in column widths and the header line only.
+The lengths, the finger widths, the follower and mirror counts, the buffer's
+devices, the resistors of the well driver and the capacitors are fixed
+choices of the procedure, each with its reason in ``recamp/design.py``. The
+finger widths and device counts are the ones that the offset study of
+section 3 arrived at. With the hand-sized choices of commit a83ff87 in their
+place, the procedure gave back every device of that design (the generated
+netlists of commit 2396c04 differ from the hand-written ones in column
+widths and the header line only).
 
 1.2 Stage model
 ---------------
@@ -86,10 +90,11 @@ M13 at their low drain voltages, and the split chain, of which only the diode
 fingers draw from g5 and feed g7. M1 and M4 (L = 4 um) take the gds/ID of the
 3 um tables, which overstates their conductance.
 
-The mirror fingers M9 to M14 are 4 um and 2 um wide, and the kit bins its
-models in W, so they are looked up in tables swept at those widths
-(doc/gmid_tables.rst, section 1.1). With the 10 um tables the model put d5 23
-mV low at tt.
+The kit bins its lvt models in W at 1, 3, 5 and 7 um, so each device is
+looked up in the table of its finger's bin: the 6 um fingers of M9 to M14 in
+tables swept at 6 um, the wider fingers in the 10 um tables
+(doc/gmid_tables.rst, section 1.1). When the hand-sized mirrors (4 um and 2 um
+fingers) were looked up in the 10 um tables, the model put d5 23 mV low at tt.
 
 2. Loop gain
 ============
@@ -117,3 +122,93 @@ one. Its split at each corner is listed below.
 
 .. include:: coa_sizing_offset.rst
 
+The mirrors carry the largest share, because a mismatch of M9 against M10
+enters the offset with about half of G whatever their size. The return-node
+buffer's pair enters one to one, since vr follows vref through it.
+
+3.1 Mechanism of the systematic offset
+--------------------------------------
+
+The offset at the input is the sum of the stage's part, in - vr, and the
+buffer's part, vr - vref. On the hand-sized schematic the stage's part was
++2.6 to +5.7 mV and the buffer's -5.1 to +0.4 mV, which added to -1.9 mV
+(sf_cold) to +3.5 mV (ff_hot). The figures of this section come from the
+offset study on the schematic of commit 2396c04 (``tools/simulate.py`` runs
+at the seven corners and at fs, 1.25 V, 85 C, each drain voltage made equal
+in turn with an ideal source in a scratch copy; scripts and figures not
+kept in the project).
+
+The stage's part follows the two stack errors, d5 - g5 (the VSD of M10
+against M9, and the VDS of M5 against M6) and g7 - d7 (M13 against M12, M7
+against M8). Each error alone is worth 5 to 9 mV at the cold corners and at
+ff_hot, and both sides have nearly the same sensitivity, so the stage's part
+follows their difference. That difference was 0.10 to 0.14 V at every corner,
+because the window reference put in about 60 mV too low: its pfet diode
+(two fingers of 10/1 um) sat 0.10 V above VSG9. A shift of vref by 30 to
+60 mV, made with an ideal source, brought the stage's part to within 2 mV at
+every corner.
+
+The buffer's part is the offset of its level servo, a five-transistor OTA
+whose output va sits at vr + VGS(MV6) while its diode side xa sits at
+vdd - VSG(MV4), so MV2 had up to 0.44 V more VDS than MV1. The part was
+largest where the pfets are slow (-5.1 mV at ss_cold and sf_cold) and changed
+sign at ff_hot. The ratio of the two well biases cannot correct either part,
+because the bias is only 60 mV at ff_hot.
+
+3.2 Changes
+-----------
+
+The changes of the sized amplifier against the hand-sized one are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Devices
+     - Hand-sized, sized
+     - Reason
+   * - MRA1, MRA2, MRB2, MRB3
+     - 10/1 x2, 10/1, 10/0.5 x2, 10/1; now 6/0.5 x4, 20/1, 15/0.5 x2,
+       15/1 x2
+     - Finger replicas of M9, M5, M7 and M12 at about their current density,
+       which raises vref by about 50 mV and takes out the stage's part
+   * - MV1, MV2, with MVC1, MVC2, MVB1, MVB2
+     - 10/2 x8 with their drains at xa and va; now 10/2 x24 under cascodes
+       of 10/1 x4, biased from a diode on the tail
+     - Both pair drains at one voltage, which takes out most of the buffer's
+       part; the larger pair lowers its sigma
+   * - MV4, MV5
+     - 10/8 x4; now x16
+     - Sigma of the load
+   * - M9 to M14
+     - 4/0.5 and 2/1 um fingers, M10 and M13 at 14 of 20; now 6 um fingers,
+       12 of 20
+     - Sigma of the mirrors; the count of M10 and M13 from the servo's range
+   * - M5 to M8, M2, M3
+     - 10 um fingers; now 20/1 and 15/0.5 um
+     - Sigma of the followers; the chain follows them so the translinear
+       current is kept
+   * - MW3, MW4, MW7 to MW9
+     - 16/16 x1; now x2
+     - Sigma of the well driver
+   * - MS3
+     - 5.5/4; now 5/4
+     - A set point 9% lower, which keeps the least real part of Zin at
+       fs_cold positive with the larger devices
+   * - Rn, Rp, CWP, CWN
+     - L = 160, 133 um, 26 and 19 um MIM; now 158, 150.3 um, 37 and 33 um
+     - The resistor ratio centres what is left of the offset; the well
+       capacitors stay over 20 times the gate-to-well capacitance
+
+The study ran MRB3 as one finger of 30/1 um. It is drawn as two of 15/1 um,
+because the middle of a 30 um diffusion lies over 15 um from the nearest tap
+(latch-up rule LU.2); on the schematic the zin bench moved vos by 0.03 mV at
+most at tt, ss_cold, ff_hot, sf_cold and fs_cold (``tools/simulate.py`` on
+commit 7a15136).
+
+Fingers of 8 um on M9 to M11 lowered the sigma a little more, but made
+dynamic gmin stepping fail in 13 to 17 of 20 mismatch samples at ss_cold,
+and were not taken. M7 and M8 at L = 1 um put G over 1 (rin -312 ohm at tt).
+A two-stage level servo with Miller compensation took out the buffer's part
+but found a false operating point at ff_hot and raised rin_max to 1554 ohm.

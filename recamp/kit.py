@@ -88,8 +88,25 @@ def ngspice(folder, deck, init, timeout=600):
     except subprocess.TimeoutExpired as error:
         raise NgspiceError(f"ngspice timed out in {folder}") from error
     (folder / "run.log").write_text(result.stdout + result.stderr)
-    fatal = re.search(r"(?im)^.*\b(error|failed)\b.*$", result.stdout + result.stderr)
+    fatal = fatal_line(result.stdout + result.stderr)
     if result.returncode != 0 or fatal:
-        reason = fatal.group(0) if fatal else f"exit {result.returncode}"
+        reason = fatal or f"exit {result.returncode}"
         raise NgspiceError(f"{reason} (log in {folder})")
     return result.stdout
+
+
+# When dynamic gmin stepping fails, ngspice goes on with true gmin stepping and
+# then source stepping, and says so; only a failure of those ends the point.
+# The servoed cell takes that path at some corners (loop-break deck at ff_hot).
+FALLBACK = "warning: dynamic gmin stepping failed"
+
+
+def fatal_line(log):
+    """The first line of an ngspice log that reports an error or a failure."""
+    for line in log.splitlines():
+        text = line.strip().lower()
+        if text == FALLBACK:
+            continue
+        if re.search(r"\b(error|failed)\b", text):
+            return line.strip()
+    return None

@@ -155,3 +155,20 @@ def test_table_of_the_width_bin(tables, finger, table):
 def test_width_bin_without_a_table_fails(tables, finger):
     with pytest.raises(DesignError, match="bin"):
         tables("pfet", "tt", finger)
+
+
+# ------------------------------------------------------------------------------
+# Planted fault
+# ------------------------------------------------------------------------------
+
+def test_m10_fault_patch_applies_and_says_so(tmp_path):
+    import shutil
+    import subprocess
+
+    patch = ROOT / "tests/faults/m10_oversized.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+    (tmp_path / "recamp").mkdir()
+    shutil.copy(ROOT / "recamp/design.py", tmp_path / "recamp/design.py")
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0 and "FAILED" not in result.stdout

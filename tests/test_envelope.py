@@ -6,7 +6,6 @@ import pytest
 
 from conftest import ENVELOPE
 
-OFFSET_MISSES = {"fs_1v25_85c"}
 
 
 @pytest.mark.parametrize("name", ENVELOPE)
@@ -23,9 +22,6 @@ def test_envelope_servo_in_window(design_runs, name):
     assert figures["iq_ua"] <= 80
 
 
-@pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(
-    strict=True, reason="listed miss: +5.5 mV of systematic offset at fs, 1.25 V, 85 C on "
-    "the schematic; the offset budget is the sizer's")) if name in OFFSET_MISSES else name
-    for name in ENVELOPE])
+@pytest.mark.parametrize("name", ENVELOPE)
 def test_envelope_systematic_offset(design_runs, name):
     assert abs(design_runs[(name, "zin")]["vos_mv"]) <= 5

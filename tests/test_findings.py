@@ -98,5 +98,5 @@ def test_servo_budget(design_runs):
 
 
 def test_servo_reference_by_hand(design_runs):
-    """MS3 is 5.5 um against the 10 um diode MB3 that carries the 1 uA reference."""
-    assert design_runs[("budget", "tt")]["xms3_ua"] == pytest.approx(0.55, rel=0.1)
+    """MS3 is 5 um against the 10 um diode MB3 that carries the 1 uA reference."""
+    assert design_runs[("budget", "tt")]["xms3_ua"] == pytest.approx(0.5, rel=0.1)

@@ -323,3 +323,21 @@ def test_sweep_of_a_device_the_kit_lacks_fails(tmp_path):
     device = gmid.Device("nokit", 1, 10.0, (1.0,), "")
     with pytest.raises(gmid.TableError, match=r"sweep of nokit L=1.0 at tt: .*log in"):
         gmid.run_sweep(device, 1.0, corner, gmid.SMALL, tmp_path / "run")
+
+
+# ------------------------------------------------------------------------------
+# ngspice log
+# ------------------------------------------------------------------------------
+
+def test_gmin_fallback_is_not_fatal():
+    log = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+           "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+    assert kit.fatal_line(log) is None
+
+
+@pytest.mark.parametrize("line", ["Warning: True gmin stepping failed",
+                                  "Error: no such vector g5_loop",
+                                  "doAnalyses: op failed"])
+def test_failed_or_error_lines_are_fatal(line):
+    log = "Warning: Dynamic gmin stepping failed\n" + line + "\n"
+    assert kit.fatal_line(log) == line

@@ -174,9 +174,13 @@ def scaled_tables(folder, factor):
 
 
 @pytest.fixture(scope="module")
-def simulated_loop(tmp_path_factory):
-    loopgain = predict.tool("loopgain")
-    return loopgain.measure("tt", folder=tmp_path_factory.mktemp("gloop"))["stage_loop"]
+def simulated_loop():
+    """G of the loop-break bench at tt, kept in tests/cases with the run that
+    made it, so that the case does not spend half a minute in ngspice."""
+    import json
+    from recamp import ROOT
+
+    return json.loads((ROOT / "tests/cases/gloop_tt.json").read_text())["stage_loop"]
 
 
 @pytest.mark.parametrize("factor, met", [(1.03, True), (2.0, False)])

@@ -2,81 +2,77 @@
 
 # Predictions of the sizer against ngspice
 
-Predictions of the sizer for the generated netlist design/coa/coa.spice, each beside ngspice on that netlist at the same corner (python -m recamp predict on commit 2396c04 with the mismatch samples of the sign-off run of that commit). A cell gives the prediction, the simulation and the miss; a miss past its bound is marked with an asterisk.
+Predictions of the sizer for the generated netlist design/coa/coa.spice, each beside ngspice on that netlist at the same corner (python -m recamp predict on commit 7a15136, with the 50 mismatch samples at tt of that commit's sign-off run). A cell gives the prediction, the simulation and the miss; a miss past its bound is marked with an asterisk.
 
 | Figure | Unit | Bound | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|---|---|---|
-| G, stage loop gain (100 kHz) |  | 2% | 0.921 / 0.9193 / +0.2% | 0.893 / 0.8882 / +0.5% | 0.9135 / 0.913 / +0.0% | 0.9247 / 0.9232 / +0.2% | 0.8694 / 0.8672 / +0.3% | 0.8728 / 0.8722 / +0.1% | 0.8655 / 0.8657 / -0.0% |
-| loop gain at g5 |  | 2% | 0.896 / 0.8945 / +0.2% | 0.877 / 0.8725 / +0.5% | 0.8867 / 0.887 / -0.0% | 0.8997 / 0.8989 / +0.1% | 0.8303 / 0.8277 / +0.3% | 0.8649 / 0.8645 / +0.1% | 0.848 / 0.8554 / -0.9% |
-| loop gain at g7 |  | 2% | 0.8548 / 0.8644 / -1.1% | 0.7745 / 0.8014 / -3.4% * | 0.8463 / 0.8564 / -1.2% | 0.8616 / 0.8703 / -1.0% | 0.8087 / 0.8144 / -0.7% | 0.6758 / 0.7622 / -11.3% * | 0.7412 / 0.7512 / -1.3% |
-| sign of 1 - G |  | same | 0.921 / 0.9193 / same | 0.893 / 0.8882 / same | 0.9135 / 0.913 / same | 0.9247 / 0.9232 / same | 0.8694 / 0.8672 / same | 0.8728 / 0.8722 / same | 0.8655 / 0.8657 / same |
-| I10/I9 |  | 2% | 1.241 / 1.284 / -3.4% * | 1.373 / 1.405 / -2.3% * | 1.247 / 1.284 / -2.8% * | 1.206 / 1.255 / -3.9% * | 1.132 / 1.187 / -4.6% * | 1.386 / 1.396 / -0.7% | 1.295 / 1.372 / -5.6% * |
-| I13/I12 |  | 2% | 1.442 / 1.387 / +4.0% * | 1.959 / 1.857 / +5.5% * | 1.378 / 1.325 / +4.0% * | 1.341 / 1.295 / +3.6% * | 0.9331 / 0.9167 / +1.8% | 1.801 / 1.744 / +3.3% * | 1.555 / 1.488 / +4.5% * |
-| gm5/gm6 |  | 2% | 0.9511 / 0.9105 / +4.5% * | 0.8753 / 0.8314 / +5.3% * | 0.9417 / 0.9085 / +3.7% * | 0.9743 / 0.9324 / +4.5% * | 1.012 / 0.9814 / +3.1% * | 0.8599 / 0.8274 / +3.9% * | 0.9165 / 0.8694 / +5.4% * |
-| gm7/gm8 |  | 2% | 0.808 / 0.8429 / -4.1% * | 0.591 / 0.6276 / -5.8% * | 0.8434 / 0.8787 / -4.0% * | 0.87 / 0.9037 / -3.7% * | 1.26 / 1.265 / -0.4% | 0.6423 / 0.6735 / -4.6% * | 0.7431 / 0.7734 / -3.9% * |
-| rin at 1 Hz, two-node model | ohm | 50% | 314.7 / 333.8 / -5.7% | 556.6 / 617.4 / -9.8% | 373.9 / 396.3 / -5.7% | 266.4 / 275.7 / -3.4% | 406.2 / 407.3 / -0.3% | 684.6 / 699.9 / -2.2% | 567.1 / 601.6 / -5.7% |
-| rin at 1 Hz, equations (2) to (4) | ohm | 50% | 366.7 / 333.8 / +9.9% | 477.2 / 617.4 / -22.7% | 449.1 / 396.3 / +13.3% | 323.5 / 275.7 / +17.3% | 555.3 / 407.3 / +36.4% | 531.3 / 699.9 / -24.1% | 648.9 / 601.6 / +7.9% |
-| largest |Zin| to 1 MHz | ohm | 50% | 329.4 / 384.6 / -14.4% | 576.4 / 681.5 / -15.4% | 391.4 / 451.6 / -13.3% | 277.2 / 318.9 / -13.1% | 410.9 / 455.2 / -9.7% | 699.1 / 792.7 / -11.8% | 575.4 / 660.7 / -12.9% |
-| quiescent current | uA | 10% | 69.78 / 63.48 / +9.9% | 63.97 / 56.09 / +14.0% * | 70.81 / 63.18 / +12.1% * | 71.17 / 66.26 / +7.4% | 79.31 / 74.72 / +6.1% | 63.98 / 56.55 / +13.1% * | 69.94 / 63.45 / +10.2% * |
-| forward bias of wp | V | 0.03 V | 0.1457 / 0.1496 / -0.00392 | 0.2001 / 0.2007 / -0.00059 | 0.1538 / 0.1552 / -0.00139 | 0.1226 / 0.1283 / -0.00573 | 0.05745 / 0.06168 / -0.00423 | 0.1988 / 0.1984 / +0.000352 | 0.1487 / 0.1528 / -0.0041 |
-| forward bias of wn | V | 0.03 V | 0.1753 / 0.165 / +0.0103 | 0.2408 / 0.2244 / +0.0164 | 0.185 / 0.1733 / +0.0117 | 0.1475 / 0.1393 / +0.0082 | 0.06911 / 0.06634 / +0.00276 | 0.2392 / 0.2208 / +0.0183 | 0.1789 / 0.1697 / +0.0092 |
-| systematic offset | mV | 1 mV | 1.288 / 0.2049 / +1.08 * | 1.532 / -1.776 / +3.31 * | 2.094 / 1.083 / +1.01 * | 0.9927 / 0.5307 / +0.462 | 1.624 / 3.488 / -1.86 * | 1.842 / -1.853 / +3.7 * | 2.661 / 1.767 / +0.894 |
-| current gain, equation (11) | dB | 3 dB | 69.24 / 67.84 / +1.4 | 71.15 / 69.52 / +1.63 | 69 / 65.04 / +3.95 * | 68.65 / 67.09 / +1.56 | 65.67 / 61.63 / +4.04 * | 70.48 / 67.77 / +2.71 | 70.12 / 69.15 / +0.969 |
-| gain-bandwidth, equation (12) | MHz | 30% | 3.245 / 1.711 / +89.6% * | 2.887 / 1.337 / +116.0% * | 2.738 / 1.493 / +83.3% * | 3.775 / 1.975 / +91.1% * | 3.413 / 1.861 / +83.4% * | 3.212 / 1.34 / +139.7% * | 3.395 / 1.997 / +70.0% * |
-| phase margin | deg | 10 deg | 80.17 / 78.92 / +1.25 | 80.32 / 86.01 / -5.69 | 80.84 / 84.45 / -3.6 | 79.45 / 74.73 / +4.72 | 80.06 / 77.02 / +3.05 | 79.38 / 79.69 / -0.311 | 79.89 / 87.07 / -7.18 |
-| CMRR, equations (6) and (8) | dB | 6 dB | 45.79 / 49.96 / -4.17 | 46.46 / 45.1 / +1.36 | 45.22 / 50.06 / -4.84 | 45.8 / 50.84 / -5.04 | 43.8 / 53.59 / -9.79 * | 46.23 / 42.83 / +3.4 | 46.05 / 50.61 / -4.56 |
-| output resistance, equation (10) | Mohm | 50% | 3.292 / 3.383 / -2.7% | 3.568 / 3.017 / +18.2% | 3.292 / 3.815 / -13.7% | 3.176 / 3.217 / -1.3% | 2.828 / 3.906 / -27.6% | 3.495 / 2.921 / +19.6% | 3.225 / 3.045 / +5.9% |
+| G, stage loop gain (100 kHz) |  | 2% | 0.921 / 0.9175 / +0.4% | 0.902 / 0.8934 / +1.0% | 0.9204 / 0.9175 / +0.3% | 0.9217 / 0.9186 / +0.3% | 0.854 / 0.8494 / +0.5% | 0.8978 / 0.8929 / +0.5% | 0.8921 / 0.891 / +0.1% |
+| loop gain at g5 |  | 2% | 0.8836 / 0.8776 / +0.7% | 0.8631 / 0.8502 / +1.5% | 0.8798 / 0.8748 / +0.6% | 0.888 / 0.8832 / +0.5% | 0.819 / 0.8132 / +0.7% | 0.8566 / 0.8452 / +1.3% | 0.8559 / 0.8573 / -0.2% |
+| loop gain at g7 |  | 2% | 0.8755 / 0.8797 / -0.5% | 0.8488 / 0.8524 / -0.4% | 0.8783 / 0.8817 / -0.4% | 0.8721 / 0.877 / -0.6% | 0.7849 / 0.7884 / -0.4% | 0.8459 / 0.8566 / -1.2% | 0.8324 / 0.8388 / -0.8% |
+| sign of 1 - G |  | same | 0.921 / 0.9175 / same | 0.902 / 0.8934 / same | 0.9204 / 0.9175 / same | 0.9217 / 0.9186 / same | 0.854 / 0.8494 / same | 0.8978 / 0.8929 / same | 0.8921 / 0.891 / same |
+| I10/I9 |  | 2% | 1.133 / 1.17 / -3.2% * | 1.228 / 1.257 / -2.3% * | 1.151 / 1.183 / -2.7% * | 1.09 / 1.134 / -3.9% * | 1.009 / 1.057 / -4.6% * | 1.247 / 1.266 / -1.5% | 1.109 / 1.166 / -4.9% * |
+| I13/I12 |  | 2% | 1.282 / 1.216 / +5.5% * | 1.699 / 1.592 / +6.7% * | 1.209 / 1.148 / +5.3% * | 1.202 / 1.146 / +4.9% * | 0.8214 / 0.8012 / +2.5% * | 1.651 / 1.557 / +6.0% * | 1.3 / 1.23 / +5.6% * |
+| gm5/gm6 |  | 2% | 1.024 / 0.9773 / +4.8% * | 0.956 / 0.9026 / +5.9% * | 1.004 / 0.966 / +4.0% * | 1.062 / 1.011 / +5.0% * | 1.124 / 1.087 / +3.4% * | 0.9388 / 0.8896 / +5.5% * | 1.047 / 0.9949 / +5.2% * |
+| gm7/gm8 |  | 2% | 0.8968 / 0.948 / -5.4% * | 0.6724 / 0.7217 / -6.8% * | 0.9519 / 1.003 / -5.1% * | 0.9569 / 1.005 / -4.8% * | 1.423 / 1.436 / -0.9% | 0.6909 / 0.7413 / -6.8% * | 0.8839 / 0.9288 / -4.8% * |
+| rin at 1 Hz, two-node model | ohm | 50% | 298.6 / 344 / -13.2% | 455.2 / 562.4 / -19.0% | 326.8 / 374 / -12.6% | 262.8 / 294.7 / -10.8% | 428.9 / 448.2 / -4.3% | 466.1 / 550.8 / -15.4% | 393.5 / 424.5 / -7.3% |
+| rin at 1 Hz, equations (2) to (4) | ohm | 50% | 387 / 344 / +12.5% | 561.6 / 562.4 / -0.1% | 423.8 / 374 / +13.3% | 341.2 / 294.7 / +15.8% | 582.6 / 448.2 / +30.0% | 585.2 / 550.8 / +6.2% | 499.7 / 424.5 / +17.7% |
+| largest |Zin| to 1 MHz | ohm | 50% | 357 / 448 / -20.3% | 540.6 / 666.3 / -18.9% | 403.4 / 530.9 / -24.0% | 303 / 341.4 / -11.2% | 443.8 / 497.6 / -10.8% | 548.3 / 783.1 / -30.0% | 430 / 493.9 / -12.9% |
+| quiescent current | uA | 10% | 66.38 / 62.33 / +6.5% | 61.04 / 55.25 / +10.5% * | 67.17 / 62.11 / +8.1% | 67.78 / 64.99 / +4.3% | 75.63 / 73.53 / +2.9% | 60.76 / 55.44 / +9.6% | 67.14 / 62.84 / +6.8% |
+| forward bias of wp | V | 0.03 V | 0.1497 / 0.1529 / -0.0032 | 0.2004 / 0.2015 / -0.00103 | 0.1559 / 0.1564 / -0.000456 | 0.1267 / 0.1321 / -0.00534 | 0.05706 / 0.05978 / -0.00272 | 0.1986 / 0.2007 / -0.0021 | 0.142 / 0.1452 / -0.00322 |
+| forward bias of wn | V | 0.03 V | 0.1574 / 0.1451 / +0.0123 | 0.2107 / 0.194 / +0.0167 | 0.1639 / 0.1505 / +0.0134 | 0.1332 / 0.1231 / +0.0101 | 0.05999 / 0.05536 / +0.00463 | 0.2088 / 0.1921 / +0.0167 | 0.1493 / 0.1386 / +0.0107 |
+| systematic offset | mV | 1 mV | -1.341 / -0.1429 / -1.2 * | -1.539 / -0.8408 / -0.699 | -0.4191 / 0.7566 / -1.18 * | -1.83 / -0.5104 / -1.32 * | -2.315 / -0.4059 / -1.91 * | -1.305 / -0.5633 / -0.742 | -1.827 / -0.7943 / -1.03 * |
+| current gain, equation (11) | dB | 3 dB | 68.44 / 67.74 / +0.7 | 70.24 / 69.37 / +0.872 | 68.19 / 64.9 / +3.28 * | 67.82 / 67 / +0.829 | 64.82 / 61.47 / +3.35 * | 69.81 / 67.85 / +1.96 | 68.84 / 68.48 / +0.357 |
+| gain-bandwidth, equation (12) | MHz | 30% | 2.998 / 1.716 / +74.7% * | 2.677 / 1.333 / +100.8% * | 2.5 / 1.509 / +65.7% * | 3.5 / 1.976 / +77.1% * | 3.15 / 1.877 / +67.8% * | 2.983 / 1.344 / +121.9% * | 3.146 / 1.996 / +57.6% * |
+| phase margin | deg | 10 deg | 79.07 / 74.53 / +4.55 | 79.07 / 81.17 / -2.1 | 79.98 / 80.41 / -0.437 | 78.28 / 70.43 / +7.85 | 79.33 / 73.67 / +5.66 | 77.78 / 74.16 / +3.62 | 78.96 / 83.37 / -4.41 |
+| CMRR, equations (6) and (8) | dB | 6 dB | 45.84 / 49.96 / -4.12 | 46.49 / 45.1 / +1.39 | 45.34 / 50.06 / -4.72 | 45.84 / 50.84 / -5 | 44.02 / 53.59 / -9.57 * | 46.25 / 42.83 / +3.42 | 46.11 / 50.61 / -4.5 |
+| output resistance, equation (10) | Mohm | 50% | 3.556 / 3.383 / +5.1% | 3.83 / 3.017 / +26.9% | 3.625 / 3.815 / -5.0% | 3.413 / 3.217 / +6.1% | 3.115 / 3.906 / -20.2% | 3.744 / 2.921 / +28.2% | 3.471 / 3.045 / +14.0% |
 
-The offset sigma is predicted from the sensitivity of the stage model's offset to the threshold of each device and the kit's A_VT, with the return-node buffer's pair added one to one. It is compared at tt with the sample sigma of 50 mismatch runs of the zin bench in the sign-off run on the extracted netlist: 1.367 mV predicted, 1.394 mV sampled, a miss of -2.0% against 25%.
+The offset sigma is predicted from the sensitivity of the stage model's offset to the threshold of each device and the kit's A_VT, with the return-node buffer's pair added one to one. It is compared at tt with the sample sigma of 50 mismatch runs of the zin bench in the sign-off run on the extracted netlist: 1.056 mV predicted, 0.989 mV sampled, a miss of +6.8% against 25%.
 
 ## Misses
 
-- I10/I9 at tt: 1.241 predicted, 1.284 simulated (-3.4%)
-- I13/I12 at tt: 1.442 predicted, 1.387 simulated (+4.0%)
-- gm5/gm6 at tt: 0.9511 predicted, 0.9105 simulated (+4.5%)
-- gm7/gm8 at tt: 0.808 predicted, 0.8429 simulated (-4.1%)
-- systematic offset at tt: 1.288 predicted, 0.2049 simulated (+1.08)
-- gain-bandwidth, equation (12) at tt: 3.245 predicted, 1.711 simulated (+89.6%)
-- loop gain at g7 at ss_cold: 0.7745 predicted, 0.8014 simulated (-3.4%)
-- I10/I9 at ss_cold: 1.373 predicted, 1.405 simulated (-2.3%)
-- I13/I12 at ss_cold: 1.959 predicted, 1.857 simulated (+5.5%)
-- gm5/gm6 at ss_cold: 0.8753 predicted, 0.8314 simulated (+5.3%)
-- gm7/gm8 at ss_cold: 0.591 predicted, 0.6276 simulated (-5.8%)
-- quiescent current at ss_cold: 63.97 predicted, 56.09 simulated (+14.0%)
-- systematic offset at ss_cold: 1.532 predicted, -1.776 simulated (+3.31)
-- gain-bandwidth, equation (12) at ss_cold: 2.887 predicted, 1.337 simulated (+116.0%)
-- I10/I9 at ss_hot: 1.247 predicted, 1.284 simulated (-2.8%)
-- I13/I12 at ss_hot: 1.378 predicted, 1.325 simulated (+4.0%)
-- gm5/gm6 at ss_hot: 0.9417 predicted, 0.9085 simulated (+3.7%)
-- gm7/gm8 at ss_hot: 0.8434 predicted, 0.8787 simulated (-4.0%)
-- quiescent current at ss_hot: 70.81 predicted, 63.18 simulated (+12.1%)
-- systematic offset at ss_hot: 2.094 predicted, 1.083 simulated (+1.01)
-- current gain, equation (11) at ss_hot: 69 predicted, 65.04 simulated (+3.95)
-- gain-bandwidth, equation (12) at ss_hot: 2.738 predicted, 1.493 simulated (+83.3%)
-- I10/I9 at ff_cold: 1.206 predicted, 1.255 simulated (-3.9%)
-- I13/I12 at ff_cold: 1.341 predicted, 1.295 simulated (+3.6%)
-- gm5/gm6 at ff_cold: 0.9743 predicted, 0.9324 simulated (+4.5%)
-- gm7/gm8 at ff_cold: 0.87 predicted, 0.9037 simulated (-3.7%)
-- gain-bandwidth, equation (12) at ff_cold: 3.775 predicted, 1.975 simulated (+91.1%)
-- I10/I9 at ff_hot: 1.132 predicted, 1.187 simulated (-4.6%)
-- gm5/gm6 at ff_hot: 1.012 predicted, 0.9814 simulated (+3.1%)
-- systematic offset at ff_hot: 1.624 predicted, 3.488 simulated (-1.86)
-- current gain, equation (11) at ff_hot: 65.67 predicted, 61.63 simulated (+4.04)
-- gain-bandwidth, equation (12) at ff_hot: 3.413 predicted, 1.861 simulated (+83.4%)
-- CMRR, equations (6) and (8) at ff_hot: 43.8 predicted, 53.59 simulated (-9.79)
-- loop gain at g7 at sf_cold: 0.6758 predicted, 0.7622 simulated (-11.3%)
-- I13/I12 at sf_cold: 1.801 predicted, 1.744 simulated (+3.3%)
-- gm5/gm6 at sf_cold: 0.8599 predicted, 0.8274 simulated (+3.9%)
-- gm7/gm8 at sf_cold: 0.6423 predicted, 0.6735 simulated (-4.6%)
-- quiescent current at sf_cold: 63.98 predicted, 56.55 simulated (+13.1%)
-- systematic offset at sf_cold: 1.842 predicted, -1.853 simulated (+3.7)
-- gain-bandwidth, equation (12) at sf_cold: 3.212 predicted, 1.34 simulated (+139.7%)
-- I10/I9 at fs_cold: 1.295 predicted, 1.372 simulated (-5.6%)
-- I13/I12 at fs_cold: 1.555 predicted, 1.488 simulated (+4.5%)
-- gm5/gm6 at fs_cold: 0.9165 predicted, 0.8694 simulated (+5.4%)
-- gm7/gm8 at fs_cold: 0.7431 predicted, 0.7734 simulated (-3.9%)
-- quiescent current at fs_cold: 69.94 predicted, 63.45 simulated (+10.2%)
-- gain-bandwidth, equation (12) at fs_cold: 3.395 predicted, 1.997 simulated (+70.0%)
+- I10/I9 at tt: 1.133 predicted, 1.17 simulated (-3.2%)
+- I13/I12 at tt: 1.282 predicted, 1.216 simulated (+5.5%)
+- gm5/gm6 at tt: 1.024 predicted, 0.9773 simulated (+4.8%)
+- gm7/gm8 at tt: 0.8968 predicted, 0.948 simulated (-5.4%)
+- systematic offset at tt: -1.341 predicted, -0.1429 simulated (-1.2)
+- gain-bandwidth, equation (12) at tt: 2.998 predicted, 1.716 simulated (+74.7%)
+- I10/I9 at ss_cold: 1.228 predicted, 1.257 simulated (-2.3%)
+- I13/I12 at ss_cold: 1.699 predicted, 1.592 simulated (+6.7%)
+- gm5/gm6 at ss_cold: 0.956 predicted, 0.9026 simulated (+5.9%)
+- gm7/gm8 at ss_cold: 0.6724 predicted, 0.7217 simulated (-6.8%)
+- quiescent current at ss_cold: 61.04 predicted, 55.25 simulated (+10.5%)
+- gain-bandwidth, equation (12) at ss_cold: 2.677 predicted, 1.333 simulated (+100.8%)
+- I10/I9 at ss_hot: 1.151 predicted, 1.183 simulated (-2.7%)
+- I13/I12 at ss_hot: 1.209 predicted, 1.148 simulated (+5.3%)
+- gm5/gm6 at ss_hot: 1.004 predicted, 0.966 simulated (+4.0%)
+- gm7/gm8 at ss_hot: 0.9519 predicted, 1.003 simulated (-5.1%)
+- systematic offset at ss_hot: -0.4191 predicted, 0.7566 simulated (-1.18)
+- current gain, equation (11) at ss_hot: 68.19 predicted, 64.9 simulated (+3.28)
+- gain-bandwidth, equation (12) at ss_hot: 2.5 predicted, 1.509 simulated (+65.7%)
+- I10/I9 at ff_cold: 1.09 predicted, 1.134 simulated (-3.9%)
+- I13/I12 at ff_cold: 1.202 predicted, 1.146 simulated (+4.9%)
+- gm5/gm6 at ff_cold: 1.062 predicted, 1.011 simulated (+5.0%)
+- gm7/gm8 at ff_cold: 0.9569 predicted, 1.005 simulated (-4.8%)
+- systematic offset at ff_cold: -1.83 predicted, -0.5104 simulated (-1.32)
+- gain-bandwidth, equation (12) at ff_cold: 3.5 predicted, 1.976 simulated (+77.1%)
+- I10/I9 at ff_hot: 1.009 predicted, 1.057 simulated (-4.6%)
+- I13/I12 at ff_hot: 0.8214 predicted, 0.8012 simulated (+2.5%)
+- gm5/gm6 at ff_hot: 1.124 predicted, 1.087 simulated (+3.4%)
+- systematic offset at ff_hot: -2.315 predicted, -0.4059 simulated (-1.91)
+- current gain, equation (11) at ff_hot: 64.82 predicted, 61.47 simulated (+3.35)
+- gain-bandwidth, equation (12) at ff_hot: 3.15 predicted, 1.877 simulated (+67.8%)
+- CMRR, equations (6) and (8) at ff_hot: 44.02 predicted, 53.59 simulated (-9.57)
+- I13/I12 at sf_cold: 1.651 predicted, 1.557 simulated (+6.0%)
+- gm5/gm6 at sf_cold: 0.9388 predicted, 0.8896 simulated (+5.5%)
+- gm7/gm8 at sf_cold: 0.6909 predicted, 0.7413 simulated (-6.8%)
+- gain-bandwidth, equation (12) at sf_cold: 2.983 predicted, 1.344 simulated (+121.9%)
+- I10/I9 at fs_cold: 1.109 predicted, 1.166 simulated (-4.9%)
+- I13/I12 at fs_cold: 1.3 predicted, 1.23 simulated (+5.6%)
+- gm5/gm6 at fs_cold: 1.047 predicted, 0.9949 simulated (+5.2%)
+- gm7/gm8 at fs_cold: 0.8839 predicted, 0.9288 simulated (-4.8%)
+- systematic offset at fs_cold: -1.827 predicted, -0.7943 simulated (-1.03)
+- gain-bandwidth, equation (12) at fs_cold: 3.146 predicted, 1.996 simulated (+57.6%)
 
 ## Bounds
 
