@@ -8,7 +8,9 @@ Current-mode amplifier coa with the loop-gain servo
 
 The servoed ``coa`` holds the loop gain G of its input stage between 0.86 and
 0.92 at the seven locked corners by forward-biasing the wells of the feedback
-mirrors M10 and M13. The first cut, with the same stage on fixed mirrors, met
+mirrors M10 and M13. This report describes the hand-sized design of commit
+a83ff87; the sizer's design, with the same servo, a replica reference and
+larger matched devices, replaces its sizes (doc/coa_sizing.rst). The first cut, with the same stage on fixed mirrors, met
 the 1 kohm input-impedance row only at ff_hot, because G ran from about 0.3 at
 the cold corners to 0.9 at ff_hot. After extraction the servoed amplifier
 meets rin_max at every corner (337 to 815 ohm), keeps rin positive in every

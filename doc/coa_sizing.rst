@@ -15,7 +15,7 @@ doc/coa_servo.rst and closes the systematic part of the offset budget: a
 reference made of finger replicas of the stage, a cascoded pair in the
 return-node buffer and larger matched devices bring the systematic offset of
 the schematic to within 0.85 mV at every corner, from -1.9 to +3.5 mV. The
-sizer's model of the input stage gives the loop gain G within 0.5% of the
+sizer's model of the input stage gives the loop gain G within 1% of the
 loop-break simulation at every corner, and the sizer checks the servo's
 range, the margin of G and the M10 fault on it.
 
@@ -106,10 +106,10 @@ drawn at 2.5 times its fingers (section 5).
 
 .. include:: coa_sizing_gain.rst
 
-The sizer's G lies within 0.5% of the simulated G at every corner, well
-inside the 2% of the servo review (S2), and so does the loop gain of the
-nfet-side half at g5. The pfet-side half at g7 is predicted 11% low at
-sf_cold, where the two halves differ most; the coupled G is right there.
+The sizer's G lies within 1.0% of the simulated G at every corner, inside
+the 2% of the servo review (S2), and the loop gains of the two halves within
+1.5%. The set point, the check of G at zero bias and the M10 fault all use
+this G.
 
 3. Offset budget
 ================
@@ -212,3 +212,189 @@ dynamic gmin stepping fail in 13 to 17 of 20 mismatch samples at ss_cold,
 and were not taken. M7 and M8 at L = 1 um put G over 1 (rin -312 ohm at tt).
 A two-stage level servo with Miller compensation took out the buffer's part
 but found a false operating point at ff_hot and raised rin_max to 1554 ohm.
+
+3.3 Result
+----------
+
+After extraction the systematic offset is -0.83 mV (ss_cold) to +0.81 mV
+(ss_hot), and mean and three sigma stay within -3.10 and +4.06 mV at the six
+extreme corners and within -2.87 and +3.07 mV over 50 samples at tt, against
+-5.62 to +7.63 mV and -3.97 to +4.39 mV for the hand-sized design (sign-off
+runs of commit 7a15136 and of commit a83ff87, both on 2026-12-20). The sample
+sigma of the 50 samples at tt is 0.99 mV. offset_3sigma_corners is met, and
+its row is gone from signoff/pending.
+
+The sizer predicts a sigma of 1.06 mV at tt, 7% over the 50 samples of the
+extracted cell (design/coa/prediction.md). Its systematic offset misses by
+0.7 to 1.9 mV, over the 1 mV bound at five corners: the stage model holds in
+at vr and leaves out the buffer's own offset and the output stage, so the
+systematic part is judged on the benches and not on the model.
+
+4. Prediction check
+===================
+
+``python -m recamp predict`` runs after sign-off in CI. It runs the sizer's
+deck (``benches/sizer.sp``), the loop-break deck and the loop and cmrr benches
+on the generated netlists at the seven corners, compares every prediction
+with the bound written in ``recamp.predict`` with its reason, and writes
+design/coa/prediction.md, which lists every figure, its simulation and its
+miss, and the misses apart. Misses are printed and never stop the build; a
+missing or unreadable simulation stops it. The offset sigma is compared at tt
+with the 50 mismatch samples of the sign-off run that precedes it.
+
+In the run of commit 7a15136 the figures below met their bounds at every
+corner: G, the two half loop gains, the sign of 1 - G, rin at 1 Hz from the
+two-node model and from equations (2) to (4), the largest magnitude of Zin to
+1 MHz, both well biases, the phase margin, the output resistance of equation
+(10) as printed, and the offset sigma. The misses follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 22 50
+
+   * - Figure
+     - Miss
+     - Cause
+   * - I10/I9, I13/I12, gm5/gm6, gm7/gm8
+     - 1.5 to 6.8%, against 2%, at most corners
+     - The integrator of the servo settles with 4.4 mV between the gates of
+       MS1 and MS2 (tt, schematic), which the model takes as equal, so the
+       sensed chain current and the DC ratios are off by some 7%. G itself
+       is within 1%, because the servo's sensed current and the two halves
+       move together
+   * - Systematic offset
+     - 0.7 to 1.9 mV against 1 mV at five corners
+     - Section 3.3
+   * - Quiescent current
+     - +10.5% against 10% at ss_cold, +3 to +10% elsewhere
+     - The tail and output sources of coa_gm take their cascode bias from
+       M19 (1/2 um), which has no table of its width bin
+   * - Current gain, equation (11)
+     - +3.3 dB against 3 dB at ss_hot and ff_hot
+     - Cascodes at L = 6 um from the 3 um tables
+   * - Gain-bandwidth, equation (12)
+     - +58 to +122% against 30%
+     - The pair runs unbalanced, because the tail current (6.1 uA at tt)
+       is lower than the output sources ask (11 uA over K), and z carries
+       6.5 pF against the 5 pF of Cc (ai bench at 1 MHz, tt, schematic);
+       the measured crossover is 1.3 to 2.0 MHz
+   * - CMRR, equations (6) and (8)
+     - -9.6 dB against 6 dB at ff_hot
+     - The bench's CMRR is set by the mirrors of coa_gm, which equation (6)
+       leaves out
+
+The check's own tests are in ``tests/test_predict.py``: each bound just inside
+and just past on both sides, the sign check both ways, the worst corner found
+with the corners in both orders, missing and garbled values, simulations and
+samples failing, and a table with a 3% error in the gm of the nfet table at
+tt that passes against the loop-break G while a 2x error fails. The loop-break
+G of that case is kept in tests/cases/gloop_tt.json with the run that made
+it.
+
+5. The M10 fault
+================
+
+The fault of the plan scales M10 by 2.5 after sizing (tests/faults/
+m10_oversized.patch) and has two [[fault]] entries in signoff/coa.toml. The
+entry m10_oversized_sizer runs ``make check-sizing`` on the patched sizing:
+the coupled G at zero bias reaches 0.940 at ff_hot, over the set point of
+0.92, and the check fails with "the servo cannot pull G down". It is caught.
+
+The entry m10_oversized asks the patched layout to fail rin_positive, and it
+does not: rin at 1 Hz stays at 95 ohm (ff_hot) to 368 ohm (ss_cold) after
+extraction, with an offset of 15 to 21 mV (sign-off run of commit 7a15136).
+The sizer gives the reason. With M10 at 2.5 times its fingers, I10 pulls g5
+up until M10 runs out of VSD, so the coupled G at zero bias rises only to
+0.69 to 0.94 and not past 1, and the servo still finds its set point at six
+corners. The servo review (S4) expected a rise by the square root of the
+factor, which holds only while M10 stays saturated. The entry stays in
+signoff/pending as unmet. The patched design fails offset_systematic at every
+corner, but that row is not the one the plan gave the fault, and a third
+entry would add some three minutes of sign-off on two cores.
+
+6. Figures after extraction
+===========================
+
+The figures below come from ``signoff run signoff/coa.toml`` at commit
+7a15136 on 2026-12-20, beside, before the slash, those of the hand-sized
+servo design from a sign-off run of commit a83ff87 made the same day. The
+table is generated by ``make sizing-figures``; the hand-sized values are kept
+in doc/data/coa_hand_values.csv.
+
+.. include:: coa_sizing_figures.rst
+
+The mismatch rows of the same two runs follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Hand-sized
+     - Sized
+     - Status
+   * - rin_positive_mc
+     - 239 ohm least (sample 23)
+     - 247 ohm least (sample 35)
+     - met
+   * - rin_positive_mc_corners
+     - 195 ohm least (ff_cold, sample 10)
+     - 226 ohm least (ff_cold, sample 14)
+     - met
+   * - offset_3sigma
+     - -3.97 to +4.39 mV
+     - -2.87 to +3.07 mV
+     - met
+   * - offset_3sigma_corners
+     - -5.62 (sf_cold) to +7.63 mV (ff_hot)
+     - -3.10 (ss_cold) to +4.06 mV (ss_hot)
+     - met
+
+Every row that the hand-sized design met is still met. rin_max reaches 883
+ohm at sf_cold, against 815 ohm before, and the least real part
+of Zin is 129 ohm (fs_cold), against 263 ohm before, and ai_dc at ff_hot is
+61.47 dB against 61.63 dB. The return-node impedance rows vr_rout_1meg and
+vr_rout_10meg stay out of reach (188 to 480 ohm and 559 to 946 ohm against 50
+ohm) and cmrr stays a missed stretch row. coa measures 207.4 x 375.6 um
+(77,920 um2, against 61,798 um2), for the larger devices and the split rows of
+the buffer's load and the well driver.
+
+7. Run time
+===========
+
+.ci/run on a clean clone of commit a170009 with an empty HOME under
+``taskset -c 0,1`` on 2026-12-20 ended green with SIGNOFF OPEN in 3252 s. Its
+steps are listed below against their caps ("Recamp architecture", section 7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time (s)
+     - Cap (s)
+   * - tables (154 ngspice runs)
+     - 237
+     - 480
+   * - build: size, netlists, layout
+     - 51
+     - 300
+   * - sizer's check of G at zero bias
+     - 6
+     -
+   * - unit tests
+     - 315
+     - 180
+   * - sign-off, of which specification rows 2342 s and the two faults 158 s
+     - 2501
+     - 1200
+   * - prediction check
+     - 137
+     - 240
+   * - total
+     - 3252
+     - 3600
+
+The unit tests and the sign-off stay over their own caps, as before the sizer
+(279 s and 2361 s in the two-core run of commit 9324be2); the whole run ends
+within the 60 minutes. ``python -m recamp size`` takes 13 to 19 s on eight
+cores and ``python -m recamp predict`` about 3 minutes, most of it in the
+loop-break deck, which holds ten copies of the amplifier.

@@ -18,12 +18,14 @@ to a reviewer. The loop-gain servo was reviewed twice: its plan before design
 state of the findings S1 to S5 of the servo's own plan review ("Design review
 of the architecture", review of the loop-gain servo). This document records
 every finding, what was done about it, and the test or run that now covers
-it. A finding whose part is not built yet names the later work and stays
+it. The sized design (doc/coa_sizing.rst) changed the reference and the
+return-node buffer's pair to close the offset budget; that change was not put
+to a reviewer. A finding whose part is not built yet names the later work and stays
 open; its open item stands in signoff/pending.
 
 Figures marked "extracted" come from ``signoff run signoff/coa.toml`` at
-commit a83ff87 on 2026-12-20, on the netlists extracted from the layout of the
-servoed amplifier; the servo report (doc/coa_servo.rst, section 4) lists them
+commit a83ff87 on 2026-12-20 unless another commit is named, on the netlists
+extracted from the layout of the servoed amplifier; the servo report (doc/coa_servo.rst, section 4) lists them
 all. Sections 3 and 4 keep the figures of the first cut as their reviews found
 them, from the sign-off run of commit 07da0d0. Figures marked "schematic" come
 from ``tools/simulate.py`` runs of the benches on the schematic of the named
@@ -91,13 +93,13 @@ severity, the fix taken and the check that covers it.
    * - F6
      - Systematic offset from unequal VDS of M5 and M6: 11.3 mV at ff_hot.
      - offset_systematic, offset_3sigma
-     - The replica reference of the plan was replaced (section 2, case 1).
-       The offset is held by the weighting of the reference divider, which
-       lets the stage offset and the servo offset cancel in part.
-     - signoff rows offset_systematic and offset_3sigma. Met with the servo
-       at -1.9 to +3.5 mV, and -3.97 to 4.39 mV at mean and three sigma over
-       50 samples at tt (extracted). The offset over mismatch at the extreme
-       corners is open (section 6, Q1).
+     - The reference is made of finger replicas of M9, M5, M7 and M12, and
+       the return-node buffer's pair is cascoded, so the stage's and the
+       buffer's offsets are each near zero (doc/coa_sizing.rst, section 3).
+     - signoff rows offset_systematic, offset_3sigma and
+       offset_3sigma_corners, all met: -0.83 to +0.81 mV, -2.87 to +3.07 mV
+       over 50 samples at tt, and -3.10 to +4.06 mV at the six extreme
+       corners (extracted, commit 7a15136).
    * - F7
      - The gm/ID grid stopped short of the operating points.
      - the sizing
@@ -312,7 +314,8 @@ requirements, the plan, the first change review and the schematic of commit
      - offset_systematic
      - Servo mirror MV4 and MV5 enlarged to 4 x 10/8. Mismatch at ff_hot is
        now the locked row offset_3sigma_corners, +0.09 to +7.63 mV with the
-       servo (extracted), open. Not designed out; left to the sizer.
+       servo (extracted, commit a83ff87); with the sized design -2.61 to
+       +2.69 mV at ff_hot (extracted, commit 7a15136), met.
    * - 5
      - Writing fingers with ``m`` left the kit's ``mult`` at 1, which divides
        the mismatch by the area of one finger: 25 seeds gave 1.03 +- 3.80 mV.
@@ -350,15 +353,16 @@ with the wells on ideal sources. Its findings and their disposition follow.
      - The fixed ratio of the two well biases leaves the offset at the
        extreme corners to the divider weighting and the mirror sizes.
      - offset_3sigma, offset_3sigma_corners
-     - offset_3sigma is met at tt. offset_3sigma_corners is open in
-       signoff/pending with its figure (section 7).
+     - Both met with the sized design, whose reference and buffer take out
+       the systematic parts (doc/coa_sizing.rst, section 3).
    * - R3
      - The servo takes up an oversized M10: the fault of M10 at 2.5 times,
        as planned, no longer leaves rin negative.
      - the required M10 fault
-     - Confirmed by the schematic review (Q2). The fault and its failing
-       quantity are the sizer's, and stay open under
-       recamp:fault:m10_oversized.
+     - Confirmed by the schematic review (Q2) and again on the sized design:
+       rin stays 95 to 368 ohm under the fault. The sizer's check of G at
+       zero bias catches it; the spec:rin_positive entry stays open
+       (doc/coa_sizing.rst, section 5).
    * - R4
      - At ff_hot the set point needs only 0.02 V of forward bias, at the
        lower end of the servo's window.
@@ -400,16 +404,18 @@ stand as listed misses of the envelope or wait for the sizer.
      - Mean and three sigma of the offset leave 5 mV at the six extreme
        corners, up to about 7.9 mV at ff_hot.
      - offset_3sigma_corners
-     - Open in signoff/pending with its figure after extraction. The offset
-       at the corners comes from the fixed ratio of the well biases and the
-       low VSD of M9 at the hot corners; the offset budget is the sizer's.
+     - Met with the sized design, -3.10 to +4.06 mV (extracted, commit
+       7a15136). The offset at the corners came from the reference, which put
+       in 60 mV low, and from the drain voltages of the buffer's pair
+       (doc/coa_sizing.rst, section 3.1).
    * - Q2
      - M10 at 2.5 times is taken up by the servo: the faulted design fails
        offset_systematic at every corner and zin_passive at six, and never
        rin_positive.
      - the required M10 fault
-     - The fault must fail on the quantity that the sizer computes (S4); it
-       stays open under recamp:fault:m10_oversized.
+     - Planted with the sizer: the sizer's check of G at zero bias catches
+       it, and the spec:rin_positive entry stays open under
+       coa:faults:m10_oversized (doc/coa_sizing.rst, section 5).
    * - Q3
      - The hold loop at sn had 27 to 39 deg of phase margin.
      - ringing of the servo
@@ -479,8 +485,8 @@ the sign-off run of commit a83ff87 follows.
        signal: an ideal loop on it raised rin at 1 Hz from 539 to 4079 ohm at
        ff_hot (doc/coa_servo.rst, section 1.4).
      - ``test_return_current_loop_cancels_feedback``; op prints both well
-       biases (servo_range). offset_3sigma_corners open, -5.62 to +7.63 mV
-       (extracted).
+       biases (servo_range). offset_3sigma_corners met with the sized
+       design, -3.10 to +4.06 mV (extracted, commit 7a15136).
    * - S2
      - Define G by the loop break at g5 and g7, and map the sensed quantity
        to it within 2% in the sizer.
@@ -488,7 +494,7 @@ the sign-off run of commit a83ff87 follows.
        gains, schematic or extracted, with Blackman's rin against the intact
        rin. G is 0.86 to 0.92 after extraction.
      - ``tests/test_loopgain.py`` on ideal coupled halves. The sizer's G
-       from the sensed chain current lies within 0.5% of the loop-break G of
+       from the sensed chain current lies within 1% of the loop-break G of
        the schematic at every corner (doc/coa_sizing.rst, section 2).
    * - S3
      - Sense in the stage, preferably the chain current against I1.

@@ -828,14 +828,16 @@ def corner_figures(values, folder, corner, factor10=1.0):
     gains = loop_gain(point, model)
     stage = input_stage(point, model)
     zero_model = StageModel(values, tables, corner, factor10)
-    zero = loop_gain(zero_model.solve(bias=0.0), zero_model).stage
+    zero_gains = loop_gain(zero_model.solve(bias=0.0), zero_model)
+    zero = zero_gains.stage
     fault_model = StageModel(values, tables, corner, factor10 * FAULT_FACTOR)
     fault = loop_gain(fault_model.solve(bias=0.0), fault_model).stage
     parts = offset_sigma(model, point, values)
     small = point.small
     figures = {
         "g": gains.stage, "g5_loop": gains.g5, "g7_loop": gains.g7,
-        "g_zero_bias": zero, "g_fault": fault,
+        "g_zero_bias": zero, "g5_zero_bias": zero_gains.g5, "g7_zero_bias": zero_gains.g7,
+        "g_fault": fault,
         "bias_p": point.bias_p, "bias_n": point.bias_n,
         "offset": point.offset, "sigma": math.sqrt(sum(x * x for x in parts.values())),
         "sigma_parts": parts, "sigma_groups": offset_split(parts),
@@ -1032,11 +1034,13 @@ def write_netlists(layout, folder=None):
 # ------------------------------------------------------------------------------
 
 def corner_table(figures):
-    rows = [f"{'corner':9s}{'G':>7s}{'g5':>7s}{'g7':>7s}{'G0':>7s}{'G fault':>9s}"
-            f"{'wp (V)':>8s}{'wn (V)':>8s}{'vos (mV)':>10s}{'sigma':>7s}{'rin':>7s}"]
+    rows = [f"{'corner':9s}{'G':>7s}{'g5':>7s}{'g7':>7s}{'G0':>7s}{'g5 0':>7s}{'g7 0':>7s}"
+            f"{'G fault':>9s}{'wp (V)':>8s}{'wn (V)':>8s}{'vos (mV)':>10s}{'sigma':>7s}"
+            f"{'rin':>7s}"]
     for corner, f in figures.items():
         rows.append(f"{corner:9s}{f['g']:7.3f}{f['g5_loop']:7.3f}{f['g7_loop']:7.3f}"
-                    f"{f['g_zero_bias']:7.3f}{f['g_fault']:9.3f}{f['bias_p']:8.3f}"
+                    f"{f['g_zero_bias']:7.3f}{f['g5_zero_bias']:7.3f}{f['g7_zero_bias']:7.3f}"
+                    f"{f['g_fault']:9.3f}{f['bias_p']:8.3f}"
                     f"{f['bias_n']:8.3f}{f['offset'] * 1e3:10.2f}{f['sigma'] * 1e3:7.2f}"
                     f"{f['rin_dc']:7.0f}")
     return "\n".join(rows)

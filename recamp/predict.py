@@ -61,8 +61,8 @@ TOLERANCES = {
                        "about 20% at two sigma"),
     "ai": Tolerance("absolute", 3.0, "dB", "equation (11) with the cascodes at L = 6 um "
                     "taken from the 3 um tables"),
-    "gbw": Tolerance("relative", 0.3, "MHz", "equation (12) ignores the poles near the "
-                     "crossover"),
+    "gbw": Tolerance("relative", 0.3, "MHz", "equation (12) takes Cc alone at z and "
+                     "ignores the poles near the crossover"),
     "pm": Tolerance("absolute", 10.0, "deg", "two non-dominant poles only"),
     "cmrr": Tolerance("absolute", 6.0, "dB", "equation (6) with the tail of equation (8), "
                       "no mismatch of the mirrors"),
@@ -138,8 +138,8 @@ def compare(predicted, simulated, tolerances=TOLERANCES, sources=SIMULATED):
     return rows
 
 
-def worst(rows, figure, tolerances=TOLERANCES):
-    """The row of one figure with the largest miss against its bound."""
+def worst(rows, figure):
+    """The row of one figure with the largest miss, of either sign."""
     chosen = [row for row in rows if row.figure == figure]
     if not chosen:
         raise PredictError(f"no rows of {figure}")
@@ -383,7 +383,7 @@ FIGURE_NAMES = {
     "g": "G, stage loop gain (100 kHz)", "g5_loop": "loop gain at g5", "g7_loop": "loop gain at g7",
     "one_minus_g": "sign of 1 - G", "ratio_p": "I10/I9", "ratio_n": "I13/I12",
     "gm5_gm6": "gm5/gm6", "gm7_gm8": "gm7/gm8", "rin_dc": "rin at 1 Hz, two-node model",
-    "rin_paper": "rin at 1 Hz, equations (2) to (4)", "rin_max": "largest |Zin| to 1 MHz",
+    "rin_paper": "rin at 1 Hz, equations (2) to (4)", "rin_max": "largest magnitude of Zin to 1 MHz",
     "iq": "quiescent current", "bias_p": "forward bias of wp", "bias_n": "forward bias of wn",
     "vos": "systematic offset", "sigma": "offset sigma", "ai": "current gain, equation (11)",
     "gbw": "gain-bandwidth, equation (12)", "pm": "phase margin", "cmrr": "CMRR, equations (6) and (8)",
@@ -438,7 +438,14 @@ def report(rows, sigma_row, run, tolerances=TOLERANCES):
     misses = [row for row in rows if not row.met]
     if not sigma_row.met:
         misses.append(sigma_row)
-    lines += ["## Misses", ""]
+    lines += ["## Largest miss of each figure", "",
+              "The corner of the largest miss of each figure is listed below.", "",
+              "| Figure | Corner | Predicted | Simulated | Miss |", "|---|---|---|---|---|"]
+    for figure in dict.fromkeys(row.figure for row in rows):
+        row = worst(rows, figure)
+        lines.append(f"| {FIGURE_NAMES[figure]} | {row.corner} | {number(row.predicted)} | "
+                     f"{number(row.simulated)} | {miss_text(row, tolerances[figure])} |")
+    lines += ["", "## Misses", ""]
     if misses:
         lines += [f"- {FIGURE_NAMES[row.figure]} at {row.corner}: {number(row.predicted)} "
                   f"predicted, {number(row.simulated)} simulated "

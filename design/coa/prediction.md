@@ -2,7 +2,7 @@
 
 # Predictions of the sizer against ngspice
 
-Predictions of the sizer for the generated netlist design/coa/coa.spice, each beside ngspice on that netlist at the same corner (python -m recamp predict on commit 7a15136, with the 50 mismatch samples at tt of that commit's sign-off run). A cell gives the prediction, the simulation and the miss; a miss past its bound is marked with an asterisk.
+Predictions of the sizer for the generated netlist design/coa/coa.spice, each beside ngspice on that netlist at the same corner (python -m recamp predict on the design of commit 7a15136, with the 50 mismatch samples at tt of that commit's sign-off run, 2026-12-20). A cell gives the prediction, the simulation and the miss; a miss past its bound is marked with an asterisk.
 
 | Figure | Unit | Bound | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|---|---|---|
@@ -16,7 +16,7 @@ Predictions of the sizer for the generated netlist design/coa/coa.spice, each be
 | gm7/gm8 |  | 2% | 0.8968 / 0.948 / -5.4% * | 0.6724 / 0.7217 / -6.8% * | 0.9519 / 1.003 / -5.1% * | 0.9569 / 1.005 / -4.8% * | 1.423 / 1.436 / -0.9% | 0.6909 / 0.7413 / -6.8% * | 0.8839 / 0.9288 / -4.8% * |
 | rin at 1 Hz, two-node model | ohm | 50% | 298.6 / 344 / -13.2% | 455.2 / 562.4 / -19.0% | 326.8 / 374 / -12.6% | 262.8 / 294.7 / -10.8% | 428.9 / 448.2 / -4.3% | 466.1 / 550.8 / -15.4% | 393.5 / 424.5 / -7.3% |
 | rin at 1 Hz, equations (2) to (4) | ohm | 50% | 387 / 344 / +12.5% | 561.6 / 562.4 / -0.1% | 423.8 / 374 / +13.3% | 341.2 / 294.7 / +15.8% | 582.6 / 448.2 / +30.0% | 585.2 / 550.8 / +6.2% | 499.7 / 424.5 / +17.7% |
-| largest |Zin| to 1 MHz | ohm | 50% | 357 / 448 / -20.3% | 540.6 / 666.3 / -18.9% | 403.4 / 530.9 / -24.0% | 303 / 341.4 / -11.2% | 443.8 / 497.6 / -10.8% | 548.3 / 783.1 / -30.0% | 430 / 493.9 / -12.9% |
+| largest magnitude of Zin to 1 MHz | ohm | 50% | 357 / 448 / -20.3% | 540.6 / 666.3 / -18.9% | 403.4 / 530.9 / -24.0% | 303 / 341.4 / -11.2% | 443.8 / 497.6 / -10.8% | 548.3 / 783.1 / -30.0% | 430 / 493.9 / -12.9% |
 | quiescent current | uA | 10% | 66.38 / 62.33 / +6.5% | 61.04 / 55.25 / +10.5% * | 67.17 / 62.11 / +8.1% | 67.78 / 64.99 / +4.3% | 75.63 / 73.53 / +2.9% | 60.76 / 55.44 / +9.6% | 67.14 / 62.84 / +6.8% |
 | forward bias of wp | V | 0.03 V | 0.1497 / 0.1529 / -0.0032 | 0.2004 / 0.2015 / -0.00103 | 0.1559 / 0.1564 / -0.000456 | 0.1267 / 0.1321 / -0.00534 | 0.05706 / 0.05978 / -0.00272 | 0.1986 / 0.2007 / -0.0021 | 0.142 / 0.1452 / -0.00322 |
 | forward bias of wn | V | 0.03 V | 0.1574 / 0.1451 / +0.0123 | 0.2107 / 0.194 / +0.0167 | 0.1639 / 0.1505 / +0.0134 | 0.1332 / 0.1231 / +0.0101 | 0.05999 / 0.05536 / +0.00463 | 0.2088 / 0.1921 / +0.0167 | 0.1493 / 0.1386 / +0.0107 |
@@ -28,6 +28,33 @@ Predictions of the sizer for the generated netlist design/coa/coa.spice, each be
 | output resistance, equation (10) | Mohm | 50% | 3.556 / 3.383 / +5.1% | 3.83 / 3.017 / +26.9% | 3.625 / 3.815 / -5.0% | 3.413 / 3.217 / +6.1% | 3.115 / 3.906 / -20.2% | 3.744 / 2.921 / +28.2% | 3.471 / 3.045 / +14.0% |
 
 The offset sigma is predicted from the sensitivity of the stage model's offset to the threshold of each device and the kit's A_VT, with the return-node buffer's pair added one to one. It is compared at tt with the sample sigma of 50 mismatch runs of the zin bench in the sign-off run on the extracted netlist: 1.056 mV predicted, 0.989 mV sampled, a miss of +6.8% against 25%.
+
+## Largest miss of each figure
+
+The corner of the largest miss of each figure is listed below.
+
+| Figure | Corner | Predicted | Simulated | Miss |
+|---|---|---|---|---|
+| G, stage loop gain (100 kHz) | ss_cold | 0.902 | 0.8934 | +1.0% |
+| loop gain at g5 | ss_cold | 0.8631 | 0.8502 | +1.5% |
+| loop gain at g7 | sf_cold | 0.8459 | 0.8566 | -1.2% |
+| sign of 1 - G | tt | 0.921 | 0.9175 | same |
+| I10/I9 | fs_cold | 1.109 | 1.166 | -4.9% |
+| I13/I12 | ss_cold | 1.699 | 1.592 | +6.7% |
+| gm5/gm6 | ss_cold | 0.956 | 0.9026 | +5.9% |
+| gm7/gm8 | ss_cold | 0.6724 | 0.7217 | -6.8% |
+| rin at 1 Hz, two-node model | ss_cold | 455.2 | 562.4 | -19.0% |
+| rin at 1 Hz, equations (2) to (4) | ff_hot | 582.6 | 448.2 | +30.0% |
+| largest magnitude of Zin to 1 MHz | sf_cold | 548.3 | 783.1 | -30.0% |
+| quiescent current | ss_cold | 61.04 | 55.25 | +10.5% |
+| forward bias of wp | ff_cold | 0.1267 | 0.1321 | -0.00534 |
+| forward bias of wn | ss_cold | 0.2107 | 0.194 | +0.0167 |
+| systematic offset | ff_hot | -2.315 | -0.4059 | -1.91 |
+| current gain, equation (11) | ff_hot | 64.82 | 61.47 | +3.35 |
+| gain-bandwidth, equation (12) | sf_cold | 2.983 | 1.344 | +121.9% |
+| phase margin | ff_cold | 78.28 | 70.43 | +7.85 |
+| CMRR, equations (6) and (8) | ff_hot | 44.02 | 53.59 | -9.57 |
+| output resistance, equation (10) | sf_cold | 3.744 | 2.921 | +28.2% |
 
 ## Misses
 
@@ -90,14 +117,14 @@ The bound of each figure and its reason are listed below.
 | gm7/gm8 | 2% | as gm5_gm6 |
 | rin at 1 Hz, two-node model | 50% | rin is (1 - G) over the followers' gm, so the 2% of G is some 25% of rin at G = 0.92 |
 | rin at 1 Hz, equations (2) to (4) | 50% | equations (2) to (4) leave out the chain and the gate-node load; compared with the same bound as rin_dc |
-| largest |Zin| to 1 MHz | 50% | as rin_dc, with the mirror pole |
+| largest magnitude of Zin to 1 MHz | 50% | as rin_dc, with the mirror pole |
 | quiescent current | 10% | branch currents from mirror ratios, each device at the VDS of its reference |
 | forward bias of wp | 0.03 V | the bias moves 50 mV for a 10% change of G at zero bias, so 30 mV is a 6% error there |
 | forward bias of wn | 0.03 V | as bias_p, through the resistor ratio |
 | systematic offset | 1 mV | the systematic offset budget is 1 mV |
 | offset sigma | 25% | a sample sigma of 50 runs is itself within about 20% at two sigma |
 | current gain, equation (11) | 3 dB | equation (11) with the cascodes at L = 6 um taken from the 3 um tables |
-| gain-bandwidth, equation (12) | 30% | equation (12) ignores the poles near the crossover |
+| gain-bandwidth, equation (12) | 30% | equation (12) takes Cc alone at z and ignores the poles near the crossover |
 | phase margin | 10 deg | two non-dominant poles only |
 | CMRR, equations (6) and (8) | 6 dB | equation (6) with the tail of equation (8), no mismatch of the mirrors |
 | output resistance, equation (10) | 50% | equation (10) as printed, cascodes at their tables' lengths |
