@@ -827,8 +827,7 @@ def corner_figures(values, folder, corner, factor10=1.0):
     point = model.solve()
     gains = loop_gain(point, model)
     stage = input_stage(point, model)
-    zero_model = StageModel(values, tables, corner, factor10)
-    zero_gains = loop_gain(zero_model.solve(bias=0.0), zero_model)
+    zero_gains = loop_gain(model.solve(bias=0.0), model)
     zero = zero_gains.stage
     fault_model = StageModel(values, tables, corner, factor10 * FAULT_FACTOR)
     fault = loop_gain(fault_model.solve(bias=0.0), fault_model).stage
@@ -853,6 +852,7 @@ def corner_figures(values, folder, corner, factor10=1.0):
         "rin_dc": equations.input_impedance(stage, 1.0).real,
         "rin_max": max(abs(equations.input_impedance(stage, frequency))
                        for frequency in np.logspace(0, 6, 121)),
+        "gm9": stage.gm9, "cd5": stage.cd5,
         "vr": point.vr, "voltages": point.voltages,
         "currents": point.currents,
     }
@@ -879,13 +879,17 @@ def evaluate(sizing, tables):
 
 
 def check_figures(figures):
-    """The sizer's checks of the loop gain and the offset budget."""
+    """The sizer's checks of the loop gain: under the set point at zero bias,
+    and with four sigma of margin to 1 at the set point. A G of None is a
+    servo that found no set point with forward bias."""
     problems = []
     for corner, f in figures.items():
         if f["g_zero_bias"] >= G_SET:
             problems.append(f"G at zero bias is {f['g_zero_bias']:.3f} at {corner}, at or over "
                             f"the set point {G_SET}: the servo cannot pull G down")
-        if f["g"] + 4 * G_SIGMA >= 1:
+        if f["g"] is None:
+            problems.append(f"the servo finds no set point with forward bias at {corner}")
+        elif f["g"] + 4 * G_SIGMA >= 1:
             problems.append(f"G at the set point is {f['g']:.3f} at {corner}, so G + 4 sigma "
                             f"reaches 1")
     return problems
@@ -1092,17 +1096,7 @@ def run_check(path=SIZING, tables_folder=gmid.TABLES):
     with ProcessPoolExecutor(workers(len(names))) as pool:
         results = dict(pool.map(corner_check, [values] * len(names), [tables_folder] * len(names),
                                 names, [factor] * len(names)))
-    problems = []
-    for corner, f in results.items():
-        if f["g_zero_bias"] >= G_SET:
-            problems.append(f"G at zero bias is {f['g_zero_bias']:.3f} at {corner}, at or over "
-                            f"the set point {G_SET}: the servo cannot pull G down")
-        if f["g"] is None:
-            problems.append(f"the servo finds no set point with forward bias at {corner}")
-        elif f["g"] + 4 * G_SIGMA >= 1:
-            problems.append(f"G at the set point is {f['g']:.3f} at {corner}, so G + 4 sigma "
-                            f"reaches 1")
-    return results, problems
+    return results, check_figures(results)
 
 
 def check_table(results):

@@ -126,10 +126,11 @@ class InputStage:
 
     Nodes: in, g5, g7, d5, d7 and vr. The chain M2, M3 joins g5 and g7, and
     Rv ties vr to ground. gm2b and gm3b are the sense fingers of a split
-    chain, which share the midpoint m but draw from nodes held for AC. cd5 and cd7 set the pole of the mirrors M9 to M10
-    and M12 to M13. g5_load and g7_load are conductances at the gate nodes
-    that the paper's model lacks. gmb5 and gmb7 act between in and the wells
-    of the followers, which sit at vr."""
+    chain, which share the midpoint m but draw from nodes held for AC. cd5
+    and cd7 set the pole of the mirrors M9 to M10 and M12 to M13. g5_load
+    and g7_load are conductances at the gate nodes that the paper's model
+    lacks. gmb5 and gmb7 act between in and the wells of the followers,
+    which sit at vr."""
     gm5: float
     gm6: float
     gm7: float

@@ -243,8 +243,7 @@ def output_stage(values, tables, corner_name, stage_figures):
     # non-dominant poles: the output mirror's gate node and the input stage's
     # mirror node d5
     mirror_pole = m26["gm_w"] / (2 * math.pi * (m26["cgg_w"] + m27["cgg_w"]))
-    stage = stage_figures["stage"]
-    d5_pole = stage["gm9"] / (2 * math.pi * stage["cd5"])
+    d5_pole = stage_figures["gm9"] / (2 * math.pi * stage_figures["cd5"])
     pm = 90 - math.degrees(math.atan(gbw / mirror_pole) + math.atan(gbw / d5_pole))
 
     # tail of equation (8): M24 at L = 1 um, cascode M25 at L = 0.5 um
@@ -295,11 +294,6 @@ def predictions(document, tables):
     values = document["values"]
     result = {}
     for corner, figures in document["corners"].items():
-        figures = dict(figures)
-        model = design.StageModel(values, tables, corner)
-        point = model.solve()
-        stage = design.input_stage(point, model)
-        figures["stage"] = {"gm9": stage.gm9, "cd5": stage.cd5}
         out = output_stage(values, tables, corner, figures)
         result[corner] = {
             "g": figures["g"], "g5_loop": figures["g5_loop"], "g7_loop": figures["g7_loop"],
@@ -354,20 +348,22 @@ def simulations(names, folder=RESULTS, jobs=2):
 # ------------------------------------------------------------------------------
 
 SAMPLES = ROOT / "build/signoff/coa/spec/zin"
-SAMPLE_FIGURE = re.compile(r"^vos_mv\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
 def sample_sigma(folder=SAMPLES, corner="tt", least=50):
     """Sample sigma (mV) of vos_mv over the mismatch runs of one corner."""
     folder = Path(folder)
     runs = sorted(folder.glob(f"{corner}_sample_*"))
+    figure = tool("simulate").FIGURE
     values = []
     for run in runs:
         log = run / "run.log"
-        match = SAMPLE_FIGURE.search(log.read_text()) if log.is_file() else None
-        if not match:
+        lines = log.read_text().splitlines() if log.is_file() else []
+        found = [match.group(2) for match in map(figure.match, lines)
+                 if match and match.group(1) == "vos_mv"]
+        if not found:
             raise PredictError(f"no vos_mv in {log}")
-        values.append(float(match.group(1)))
+        values.append(float(found[0]))
     if len(values) < least:
         raise PredictError(f"{len(values)} mismatch runs of {corner} in {folder}, "
                            f"at least {least} needed")
@@ -380,13 +376,16 @@ def sample_sigma(folder=SAMPLES, corner="tt", least=50):
 # ------------------------------------------------------------------------------
 
 FIGURE_NAMES = {
-    "g": "G, stage loop gain (100 kHz)", "g5_loop": "loop gain at g5", "g7_loop": "loop gain at g7",
+    "g": "G, stage loop gain (100 kHz)", "g5_loop": "loop gain at g5",
+    "g7_loop": "loop gain at g7",
     "one_minus_g": "sign of 1 - G", "ratio_p": "I10/I9", "ratio_n": "I13/I12",
     "gm5_gm6": "gm5/gm6", "gm7_gm8": "gm7/gm8", "rin_dc": "rin at 1 Hz, two-node model",
-    "rin_paper": "rin at 1 Hz, equations (2) to (4)", "rin_max": "largest magnitude of Zin to 1 MHz",
+    "rin_paper": "rin at 1 Hz, equations (2) to (4)",
+    "rin_max": "largest magnitude of Zin to 1 MHz",
     "iq": "quiescent current", "bias_p": "forward bias of wp", "bias_n": "forward bias of wn",
     "vos": "systematic offset", "sigma": "offset sigma", "ai": "current gain, equation (11)",
-    "gbw": "gain-bandwidth, equation (12)", "pm": "phase margin", "cmrr": "CMRR, equations (6) and (8)",
+    "gbw": "gain-bandwidth, equation (12)", "pm": "phase margin",
+    "cmrr": "CMRR, equations (6) and (8)",
     "rout": "output resistance, equation (10)",
 }
 
@@ -395,6 +394,11 @@ def number(value):
     if value == 0 or 0.01 <= abs(value) < 1e5:
         return f"{value:.4g}"
     return f"{value:.3e}"
+
+
+def bound_text(tolerance):
+    return {"relative": f"{tolerance.bound * 100:g}%",
+            "absolute": f"{tolerance.bound:g} {tolerance.unit}", "sign": "same"}[tolerance.kind]
 
 
 def miss_text(row, tolerance):
@@ -417,15 +421,13 @@ def report(rows, sigma_row, run, tolerances=TOLERANCES):
               "|---|---|---|" + "---|" * len(names)]
     for figure in dict.fromkeys(row.figure for row in rows):
         tolerance = tolerances[figure]
-        bound = {"relative": f"{tolerance.bound * 100:g}%",
-                 "absolute": f"{tolerance.bound:g} {tolerance.unit}", "sign": "same"}[tolerance.kind]
         cells = []
         for corner in names:
             row = next(r for r in rows if r.figure == figure and r.corner == corner)
             mark = "" if row.met else " *"
             cells.append(f"{number(row.predicted)} / {number(row.simulated)} / "
                          f"{miss_text(row, tolerance)}{mark}")
-        lines.append(f"| {FIGURE_NAMES[figure]} | {tolerance.unit} | {bound} | "
+        lines.append(f"| {FIGURE_NAMES[figure]} | {tolerance.unit} | {bound_text(tolerance)} | "
                      + " | ".join(cells) + " |")
     lines += ["", f"The offset sigma is predicted from the sensitivity of the stage model's "
               f"offset to the threshold of each device and the kit's A_VT, with the "
@@ -456,9 +458,7 @@ def report(rows, sigma_row, run, tolerances=TOLERANCES):
               "The bound of each figure and its reason are listed below.", "",
               "| Figure | Bound | Reason |", "|---|---|---|"]
     for figure, tolerance in tolerances.items():
-        bound = {"relative": f"{tolerance.bound * 100:g}%",
-                 "absolute": f"{tolerance.bound:g} {tolerance.unit}", "sign": "same"}[tolerance.kind]
-        lines.append(f"| {FIGURE_NAMES[figure]} | {bound} | {tolerance.reason} |")
+        lines.append(f"| {FIGURE_NAMES[figure]} | {bound_text(tolerance)} | {tolerance.reason} |")
     return "\n".join(lines) + "\n", misses
 
 
