@@ -13,8 +13,9 @@ and coa_gm.spice (``python -m recamp netlist``) and the Magic layout are made
 from that one file. The sized amplifier keeps the topology and the servo of
 doc/coa_servo.rst and closes the systematic part of the offset budget: a
 reference made of finger replicas of the stage, a cascoded pair in the
-return-node buffer and larger matched devices bring the systematic offset of
-the schematic to within 0.85 mV at every corner, from -1.9 to +3.5 mV. The
+return-node buffer and larger matched devices bring the systematic offset
+after extraction to -0.83 to +0.81 mV over the corners, from -1.9 to +3.5 mV
+(sign-off runs of commits 7a15136 and a83ff87). The
 sizer's model of the input stage gives the loop gain G within 1% of the
 loop-break simulation at every corner, and the sizer checks the servo's
 range, the margin of G and the M10 fault on it.
@@ -55,7 +56,7 @@ up does so at all seven corners, at the device's own VDS and VSB.
        at least 50 mV and at most 260 mV of forward bias at every corner,
        inside the project row servo_range (20 to 280 mV)
      - MS1 8 fingers, G = 0.921 at tt; M10 and M13 12 of 20 fingers, 57 to
-       200 mV
+       200 mV (``python -m recamp size`` at commit 7a15136)
    * - Checks
      - G at zero bias under the set point, and G + 4 sigma under 1, at every
        corner; the offset budget
@@ -94,7 +95,9 @@ The kit bins its lvt models in W at 1, 3, 5 and 7 um, so each device is
 looked up in the table of its finger's bin: the 6 um fingers of M9 to M14 in
 tables swept at 6 um, the wider fingers in the 10 um tables
 (doc/gmid_tables.rst, section 1.1). When the hand-sized mirrors (4 um and 2 um
-fingers) were looked up in the 10 um tables, the model put d5 23 mV low at tt.
+fingers) were looked up in the 10 um tables, the model put d5 23 mV low at tt
+(stage model against one ngspice operating point of the schematic of commit
+676a994, by hand during the work).
 
 2. Loop gain
 ============
@@ -207,7 +210,8 @@ because the middle of a 30 um diffusion lies over 15 um from the nearest tap
 most at tt, ss_cold, ff_hot, sf_cold and fs_cold (``tools/simulate.py`` on
 commit 7a15136).
 
-Fingers of 8 um on M9 to M11 lowered the sigma a little more, but made
+The attempts below were runs of the same offset study (section 3.1). Fingers
+of 8 um on M9 to M11 lowered the sigma a little more, but made
 dynamic gmin stepping fail in 13 to 17 of 20 mismatch samples at ss_cold,
 and were not taken. M7 and M8 at L = 1 um put G over 1 (rin -312 ohm at tt).
 A two-stage level servo with Miller compensation took out the buffer's part
@@ -225,7 +229,8 @@ sigma of the 50 samples at tt is 0.99 mV. offset_3sigma_corners is met, and
 its row is gone from signoff/pending.
 
 The sizer predicts a sigma of 1.06 mV at tt, 7% over the 50 samples of the
-extracted cell (design/coa/prediction.md). Its systematic offset misses by
+extracted cell (``python -m recamp predict`` on the design of commit 7a15136,
+design/coa/prediction.md). Its systematic offset misses by
 0.7 to 1.9 mV, over the 1 mV bound at five corners: the stage model holds in
 at vr and leaves out the buffer's own offset and the output stage, so the
 systematic part is judged on the benches and not on the model.
@@ -257,8 +262,8 @@ two-node model and from equations (2) to (4), the largest magnitude of Zin to
      - Cause
    * - I10/I9, I13/I12, gm5/gm6, gm7/gm8
      - 1.5 to 6.8%, against 2%, at most corners
-     - The integrator of the servo settles with 4.4 mV between the gates of
-       MS1 and MS2 (tt, schematic), which the model takes as equal, so the
+     - The integrator of the servo settles with 4.2 mV between the gates of
+       MS1 and MS2, which the model takes as equal, so the
        sensed chain current and the DC ratios are off by some 7%. G itself
        is within 1%, because the servo's sensed current and the two halves
        move together
@@ -276,12 +281,17 @@ two-node model and from equations (2) to (4), the largest magnitude of Zin to
      - +58 to +122% against 30%
      - The pair runs unbalanced, because the tail current (6.1 uA at tt)
        is lower than the output sources ask (11 uA over K), and z carries
-       6.5 pF against the 5 pF of Cc (ai bench at 1 MHz, tt, schematic);
-       the measured crossover is 1.3 to 2.0 MHz
+       6.5 pF against the 5 pF of Cc; the measured crossover is 1.3 to
+       2.0 MHz
    * - CMRR, equations (6) and (8)
      - -9.6 dB against 6 dB at ff_hot
      - The bench's CMRR is set by the mirrors of coa_gm, which equation (6)
        leaves out
+
+The gate voltages of MS1 and MS2, the tail current and the impedance of z at
+1 MHz in the table come from operating-point and AC runs at tt on the
+schematic of commit dc5e027 (``tools/simulate.py`` with decks written for
+the purpose and not kept; the design is that of commit 7a15136).
 
 The check's own tests are in ``tests/test_predict.py``: each bound just inside
 and just past on both sides, the sign check both ways, the worst corner found
@@ -298,14 +308,18 @@ The fault of the plan scales M10 by 2.5 after sizing (tests/faults/
 m10_oversized.patch) and has two [[fault]] entries in signoff/coa.toml. The
 entry m10_oversized_sizer runs ``make check-sizing`` on the patched sizing:
 the coupled G at zero bias reaches 0.940 at ff_hot, over the set point of
-0.92, and the check fails with "the servo cannot pull G down". It is caught.
+0.92, and the check fails with "the servo cannot pull G down"
+(``make size check-sizing`` on a copy of commit 7a15136 with the patch
+applied, 2026-12-20). It is caught in the sign-off runs of commits 7a15136
+and 002a2ed.
 
 The entry m10_oversized asks the patched layout to fail rin_positive, and it
 does not: rin at 1 Hz stays at 95 ohm (ff_hot) to 368 ohm (ss_cold) after
 extraction, with an offset of 15 to 21 mV (sign-off run of commit 7a15136).
-The sizer gives the reason. With M10 at 2.5 times its fingers, I10 pulls g5
-up until M10 runs out of VSD, so the coupled G at zero bias rises only to
-0.69 to 0.94 and not past 1, and the servo still finds its set point at six
+The sizer gives the reason (``python -m recamp size`` at commit 7a15136 and
+the patched copy above). With M10 at 2.5 times its fingers, I10 pulls g5 up
+until M10 runs out of VSD, so the coupled G at zero bias rises only to 0.69
+to 0.94 and not past 1, and the servo still finds its set point at six
 corners. The servo review (S4) expected a rise by the square root of the
 factor, which holds only while M10 stays saturated. The entry stays in
 signoff/pending as unmet. The patched design fails offset_systematic at every
@@ -395,6 +409,7 @@ steps are listed below against their caps ("Recamp architecture", section 7).
 
 The unit tests and the sign-off stay over their own caps, as before the sizer
 (279 s and 2361 s in the two-core run of commit 9324be2); the whole run ends
-within the 60 minutes. ``python -m recamp size`` takes 13 to 19 s on eight
-cores and ``python -m recamp predict`` about 3 minutes, most of it in the
-loop-break deck, which holds ten copies of the amplifier.
+within the 60 minutes. Timed by hand on eight cores at commit 7a15136,
+``python -m recamp size`` took 13 to 19 s and ``python -m recamp predict``
+about 3 minutes, most of it in the loop-break deck, which holds ten copies of
+the amplifier (55 s at ff_hot alone).

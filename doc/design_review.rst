@@ -505,7 +505,7 @@ the sign-off run of commit a83ff87 follows.
    * - S4
      - The M10 fault at 2.5 times, judged on the faulted G.
      - Planted as two [[fault]] entries. The coupled G at zero bias with M10
-       at 2.5 times reaches 0.72 to 0.97, not 1.05: M10 runs out of VSD as
+       at 2.5 times reaches 0.69 to 0.94, not 1.05: M10 runs out of VSD as
        its current grows (doc/coa_sizing.rst, section 5).
      - m10_oversized_sizer is caught; m10_oversized (spec:rin_positive) is
        not and stands in signoff/pending.

@@ -30,7 +30,8 @@ mirrors M9 to M14 get tables of their own, which also serve the 5 um fingers
 of the output stage. The 10 um tables hold for fingers of 7 um and more, and
 the sizer refuses a finger width of another bin. At 4.38 uA a pfet diode of
 20 x 4/0.5 um sat 19 mV from one of 8 x 10/0.5 um, and an nfet diode of
-20 x 2/1 um 7 mV from 4 x 10/1 um (tt, one ngspice operating point by hand).
+20 x 2/1 um 7 mV from 4 x 10/1 um (tt, one ngspice operating point by hand on
+2026-12-20).
 The sweep table is below.
 
 .. list-table::
@@ -211,7 +212,7 @@ with ``rm -rf build/tables && time taskset -c 0,1 make tables`` on the tree of
 commit 8c54333 (2 jobs, 126 ngspice runs at 15 values of VSB), and 192 s as
 the step of a whole .ci/run on a clean clone of commit 9324be2 under
 ``taskset -c 0,1``, which took 2844 s in all. The grid of 18 values of VSB and
-the two narrow devices make 154 runs with a fifth more points each; the
-two-core time of that table is given in the sizing report
-(doc/coa_sizing.rst, section 6). The cap is 8 minutes. .ci/run prints the
+the two 6 um devices make 154 runs with a fifth more points each, which
+took 237 s as the step of the two-core .ci/run of commit a170009
+(doc/coa_sizing.rst, section 7). The cap is 8 minutes. .ci/run prints the
 step's time on its line ``step tables``.
