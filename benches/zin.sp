@@ -18,7 +18,9 @@ iin   0 in dc 0 ac 1
 .control
 op
 let vos_mv = (v(in) - v(vref))*1000
+let iq_ua  = -i(vdd)*1e6
 echo "vos_mv = $&vos_mv"
+echo "iq_ua = $&iq_ua"
 * the sweep ends on a whole decade so its points fall on 1 MHz and 100 kHz;
 * the figures stop at 300 MHz
 ac dec 20 1 1g
