@@ -10,9 +10,8 @@ LAYOUT   := $(wildcard layout/*.tcl)
 TABLES   := build/tables/index.json
 SIZING   := build/sizing/coa.json
 
-.PHONY: all tables small-table size netlist check-sizing layout test signoff predict figures \
-        sizing-figures \
-        gloop clean python-packages
+.PHONY: all tables small-table size netlist check-sizing layout lef check-matching rc-study picture \
+        test signoff predict figures sizing-figures layout-figures gloop clean python-packages
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -41,7 +40,8 @@ small-table: | python-packages
 # copy of the project with fresh file times does not sweep them again.
 size: $(SIZING)
 
-$(SIZING): recamp/design.py recamp/equations.py recamp/gmid.py recamp/kit.py | $(TABLES)
+$(SIZING): recamp/design.py recamp/equations.py recamp/gmid.py recamp/kit.py recamp/placement.py \
+          | $(TABLES)
 	$(PYTHON) -m recamp size --out $(SIZING)
 
 netlist: $(NETLISTS)
@@ -53,13 +53,39 @@ $(NETLISTS) &: $(SIZING)
 check-sizing: $(SIZING)
 	$(PYTHON) -m recamp check --sizing $(SIZING)
 
+# The layout writes the GDS of both cells and the LEF of coa into build/;
+# make lef copies the LEF to lef/, where signoff's rebuilt check compares it
+# with the one just built.
 layout: build/gds/coa.gds
 
 build/gds/coa.gds: $(LAYOUT) $(SIZING)
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/coa.tcl < /dev/null > build/layout/magic.log 2>&1 \
 	    || { tail -n 40 build/layout/magic.log; exit 1; }
-	test -s build/gds/coa.gds && test -s build/gds/coa_gm.gds
+	test -s build/gds/coa.gds && test -s build/gds/coa_gm.gds && test -s build/lef/coa.lef
+	grep '^layout: coa' build/layout/magic.log | grep um2
+
+lef: layout
+	mkdir -p lef
+	cp build/lef/coa.lef lef/coa.lef
+
+# Common-centroid check of the matched groups on the built GDS, with the
+# number of groups drawn in each file (recamp.placement: five in coa, two
+# in coa_gm, which coa holds)
+check-matching: layout
+	$(PYTHON) tools/check_matching.py build/gds/coa.gds:7 build/gds/coa_gm.gds:2
+
+# Extraction with wire resistance, and the resistance of the return node
+# from the buffer's output fingers (MV10, gate y) to the sources of M6 (gate
+# g5) and M8 (gate g7); not part of CI (doc/coa_layout.rst, section 5)
+rc-study: layout
+	signoff run signoff/coa.toml -D extraction=rc --only pex
+	$(PYTHON) tools/wire_resistance.py build/signoff/coa/netlists/coa.spice vr --to y:nfet \
+	    --from g5:nfet --from g7:pfet
+
+# The picture of the layout in doc/
+picture: layout
+	$(PYTHON) tools/render_layout.py build/gds/coa.gds doc/coa_layout.png
 
 # ------------------------------------------------------------------------------
 # Checks
@@ -94,6 +120,18 @@ FIGURE_ROWS   := iq,rin_max,rin_positive,ai_dc,pm,offset_systematic,cmrr,startup
 # sign-off run of commit a83ff87 kept in doc/data
 HAND      := doc/data/coa_hand_values.csv
 HAND_RUN  := signoff run signoff/coa.toml of the hand-sized servo design (commit a83ff87, run again on 2026-12-20)
+
+# The layout report's figures beside those of the row layout before it, from
+# the sign-off run of commit e8fd80a kept in doc/data
+ROW_LAYOUT     := doc/data/coa_row_layout_values.csv
+ROW_LAYOUT_RUN := signoff run signoff/coa.toml of the row layout (commit e8fd80a, 2026-12-20)
+SAMPLE_ROWS    := offset_3sigma,offset_3sigma_corners,rin_positive_mc,rin_positive_mc_corners,rin_max_mc,rin_max_mc_corners,iq_mc,iq_mc_corners
+
+layout-figures:
+	test -n "$(RUN)"
+	$(PYTHON) tools/spec_table.py build/signoff/coa/spec/values.csv --run "$(RUN)" \
+	    --before $(ROW_LAYOUT) --before-run "$(ROW_LAYOUT_RUN)" --rows $(FIGURE_ROWS) \
+	    --samples $(SAMPLE_ROWS) > doc/coa_layout_figures.rst
 
 sizing-figures:
 	test -n "$(RUN)"

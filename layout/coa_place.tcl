@@ -4,10 +4,12 @@
 
 # Rows run from bottom to top and devices from left to right, named as in the
 # netlists with or without the leading X. A row holds one well, or several
-# wells side by side in the order given. Matched rows end in their dummies.
-# A transistor written NAME:FINGERS is drawn in parts, one of that many
-# fingers at each place it is listed, and NAME:* in even shares, so M10 and
-# M13 each get two wells on their own net, one on either side of their mirror.
+# wells side by side in the order given. An entry @NAME is the matched group
+# NAME of the sizing (recamp.placement), drawn as a common-centroid array of
+# single fingers with a dummy at each end of every row; M10 and M13 take two
+# wells of their own in their groups. A transistor written NAME:FINGERS is
+# drawn in parts, one of that many fingers at each place it is listed, and
+# NAME:* in even shares.
 
 # ------------------------------------------------------------------------------
 # Nets
@@ -43,14 +45,23 @@ set net_classes(coa) {
 }
 
 # ------------------------------------------------------------------------------
+# Wide tracks
+# ------------------------------------------------------------------------------
+
+# Channel tracks are 0.2 um wide but for the supplies and the return node,
+# which are 1.2 um wide. The return node carries the whole feedback current
+# of the input stage, and a series resistance there raises the loop gain
+# (design review F1), so the buffer's output devices MV10 and MV6 sit
+# between the two input groups, which reach it from their near ends.
+set wide_nets(coa) {vr}
+
+# ------------------------------------------------------------------------------
 # Output stage
 # ------------------------------------------------------------------------------
 
 set placement(coa_gm) {
-    {MD3  M26  M27  M29  M28  MD4}
-    {M34  M35  M36  M20  M38}
-    {MD1  M22  M23  MD2}
-    {M24  M25  M18  M21  M37  M19}
+    {@k_mirror M34  M35  M36  M20  M38}
+    {@pair     M24  M25  M18  M21  M37  M19}
     {M30  M31  M32  M33}
 }
 
@@ -58,23 +69,23 @@ set placement(coa_gm) {
 # Amplifier
 # ------------------------------------------------------------------------------
 
-# The reference, the level servo, the well driver and the integrator fill the
-# lower rows, the hold loops with their Miller capacitors sit above them, and
-# the p-mirror, input and n-mirror rows follow, so the hold loops reach g5,
-# g7, sn and sp over one or two channels. The output stage is on top, where
-# the port pins are.
+# The capacitors lie in the lowest row, which no trunk has to cross. The
+# buffer, the reference, the bias, the well driver and the integrator fill
+# the rows above, the hold loops with M15 and M16 follow, and the two mirror
+# groups share the row under the input groups, so in, vr, g5, g7, d5 and d7
+# stay within the top two rows. The output stage is on top, beside the input
+# groups and under the port pins, which keeps z short.
 set placement(coa) {
-    {MV1   MV2  MVC1 MVC2 MV3  MVB2 MCV  MRA3 MRB3 RRA  RRB}
-    {MV4:* MV5:* MVB1 MRA1 MRB1 MRA2 MRB2}
-    {MV4:* MV5:*}
-    {MW3   MW4  MW7  MW8  MW9}
-    {RP    RN   MW5  MW1  RW   MW2  MW6  CWP  CWN}
-    {MCS   MO9  MO8  MO5  MO1  MO2  MS3  MO3  MO4  MO6  MO7  MS2}
-    {RS    MCR  XCHN MS1  MN4  MN3  MN1  MN2  MN5  MP3  MP4  MSP  MP5  MP1
-     MP2   XCHP}
-    {M15   M1   M10:*     MD9  M9   M11  MD10 M10:*}
-    {MV10  MV9  MV8  MV11 MV7  MV6  MD5  M2   M2B  M5   M6   MD6  MD7  M3
-     M3B   M7   M8   MD8}
-    {M16   M17  M4   M13:*     MD11 M12  M14  MD12 M13:*}
-    {MB1   MB2  MB5  MB7  MB9  MB4  MB6  MB3  MB8  MB10 CC   GM}
+    {CWN   CC   CWP}
+    {MV4:* MV5:* MO3  MO4}
+    {MV4:* MV5:* MO6  MO7}
+    {@buffer_pair MVC1 MVC2 MV3  MVB2 MCV  MV9  MV8  MRA3 MRB3 RRA  RRB}
+    {MVB1  MRA1 MRB1 MB1  MB2  MB5  MB7  MB9  MV11 MV7  MRA2 MRB2 MB4  MB6  MB3  MB8
+     MB10}
+    {RP    RN   MW5  MW1  RW   MW2  MW6  MW8  MW9  CHN  CHP}
+    {MW3   MW4  MW7  MS2  MS1  MN4  MN3  MO1  MO2}
+    {MCS   MCR  RS   MO9  MO8  MO5  MS3}
+    {M15   MP5  MP1  MP2  M16  M17  MN1  MN2  MN5  MP3  MP4  MSP}
+    {M1    @mirror_p M4 @mirror_n}
+    {@input_n MV10 MV6  @input_p GM}
 }

@@ -34,7 +34,9 @@ proc coa::units {microns} {
 
 # Operations are plain lists, kept in local coordinates and shifted as blocks
 # are stacked: {paint layer x0 y0 x1 y1}, {kit proc x0 y0 x1 y1},
-# {cell name instance x y} with x y the lower-left corner of the cell.
+# {cell name instance x y} with x y the lower-left corner of the cell,
+# {tap contact diffusion x0 y0 x1 y1} for a straight well tap, and
+# {label name layer x y} for the name of a net.
 proc coa::shift {operations dx dy} {
     set moved {}
     foreach operation $operations {
@@ -49,6 +51,16 @@ proc coa::shift {operations dx dy} {
                 lappend moved [list $verb $name $instance [expr {$x + $dx}] \
                     [expr {$y + $dy}]]
             }
+            label {
+                lassign $operation verb name layer x y
+                lappend moved [list $verb $name $layer [expr {$x + $dx}] [expr {$y + $dy}]]
+            }
+            tap {
+                lassign $operation verb contact diffusion x0 y0 x1 y1
+                lappend moved [list $verb $contact $diffusion [expr {$x0 + $dx}] \
+                    [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+            }
+            default {error "layout: no shift for $operation"}
         }
     }
     return $moved
@@ -386,18 +398,25 @@ proc coa::res_elements {device} {
 # Subcells
 # ------------------------------------------------------------------------------
 
-# A cell built earlier in the run, its ports reached where their metal3
-# trunks end at its top edge.
+# A cell built earlier in the run, its ports reached on metal3 just under
+# its top edge, where their metal4 trunks drop to metal3. Its own trunks
+# keep the parent's metal4 away.
 proc coa::block_element {device layout} {
     variable pad
     set name [dict get $device name]
     lassign [dict get $layout bbox] bx0 by0 bx1 by1
     set straps {}
+    set ops [list [list cell [dict get $layout cell] $name 0 0]]
     foreach net [dict get $device nets] port [dict get $layout ports] {
         lassign [dict get $layout pins $port] x y
-        lappend straps [list $net [expr {$x - $bx0}] [expr {$y - $by0 - 2 * $pad}]]
+        set sx [expr {$x - $bx0}]
+        set sy [expr {$y - $by0 - 2 * $pad}]
+        lappend straps [list $net $sx $sy]
+    }
+    set blocked {}
+    foreach x [dict get $layout trunks] {
+        lappend blocked [list [expr {$x - $bx0 - $pad}] [expr {$x - $bx0 + $pad}]]
     }
     return [dict create kind block name $name width [expr {$bx1 - $bx0}] \
-        low 0 high [expr {$by1 - $by0}] straps $straps \
-        ops [list [list cell [dict get $layout cell] $name 0 0]]]
+        low 0 high [expr {$by1 - $by0}] straps $straps ops $ops blocked $blocked]
 }

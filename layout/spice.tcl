@@ -23,9 +23,10 @@ proc coa::microns {text} {
 # Sizing
 # ------------------------------------------------------------------------------
 
-# The sizer's JSON (python -m recamp size) holds the ports of every cell and
-# its elements, each with name, model, nets and lower-case parameters, so the
-# layout and the netlists come from one sizing.
+# The sizer's JSON (python -m recamp size) holds the ports of every cell, its
+# elements, each with name, model, nets and lower-case parameters, and the
+# placement of its matched groups, so the layout and the netlists come from
+# one sizing.
 proc coa::read_sizing {path cells} {
     package require json
     if {![file isfile $path]} {
@@ -43,8 +44,12 @@ proc coa::read_sizing {path cells} {
         foreach element [dict get $document cells $cell elements] {
             lappend elements [dict remove $element section]
         }
+        set groups {}
+        if {[dict exists $document cells $cell groups]} {
+            set groups [dict get $document cells $cell groups]
+        }
         dict set circuits $cell [dict create ports [dict get $document cells $cell ports] \
-            elements $elements]
+            elements $elements groups $groups]
     }
     return $circuits
 }

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from recamp import ROOT, equations, gmid
+from recamp import ROOT, equations, gmid, placement
 from recamp.kit import corners
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
@@ -118,7 +118,11 @@ XM8   g7    g7    vr  vr   pfet W={w_p}  L={l_p}  m={follower_p}
 XMD7  vr    vr    vr  vr   pfet W={w_p}  L={l_p}  m=1
 XMD8  vr    vr    vr  vr   pfet W={w_p}  L={l_p}  m=1
 """),
-    ("Mirrors, M10 and M13 in wells of their own", None, """
+    ("Mirrors, M10 and M13 in wells of their own", """
+The dummies in the wells of M10 and M13 sit on the well itself: tied to vdd
+or vss, their junctions would be forward-biased by the servo and load the
+well, which moved the offset at ss_hot (doc/coa_layout.rst, section 1.1).
+""", """
 XM9   d5    d5    vdd vdd  pfet W={w_pm}    L={l_pm}  m={mirror_p}
 XM10  g5    d5    vdd wp   pfet W={w_pm}    L={l_pm}  m={feedback_p}
 XM11  s15   d5    vdd vdd  pfet W={w_pm}    L={l_pm}  m={mirror_p}
@@ -129,6 +133,10 @@ XM13  g7    d7    vss wn   nfet W={w_nm}    L={l_nm}    m={feedback_n}
 XM14  s16   d7    vss vss  nfet W={w_nm}    L={l_nm}    m={mirror_n}
 XMD11 vss   vss   vss vss  nfet W={w_nm}    L={l_nm}    m=1
 XMD12 vss   vss   vss vss  nfet W={w_nm}    L={l_nm}    m=1
+XMD13 wp    wp    wp  wp   pfet W={w_pm}    L={l_pm}  m=1
+XMD14 wp    wp    wp  wp   pfet W={w_pm}    L={l_pm}  m=1
+XMD15 wn    wn    wn  wn   nfet W={w_nm}    L={l_nm}    m=1
+XMD16 wn    wn    wn  wn   nfet W={w_nm}    L={l_nm}    m=1
 """),
     ("Loop-gain servo: drains of the sense fingers held at g5 and g7", """
 Each hold loop has two high-impedance nodes, the OTA output and the sense
@@ -220,6 +228,8 @@ put up to 5 mV of offset on vr.
 """, """
 XMV1  xa1   vref  tv  vss  nfet W=10   L=2    m={buffer_pair}
 XMV2  va1   vr    tv  vss  nfet W=10   L=2    m={buffer_pair}
+XMD17 vss   vss   vss vss  nfet W=10   L=2    m=1
+XMD18 vss   vss   vss vss  nfet W=10   L=2    m=1
 XMVC1 xa    vc    xa1 vss  nfet W=10   L=1    m=4
 XMVC2 va    vc    va1 vss  nfet W=10   L=1    m=4
 XMVB1 vc    ibias vdd vdd  pfet W=2    L=4    m=1
@@ -932,12 +942,23 @@ def render(template, values):
 def cells(values):
     values = {key: (f"{value:g}" if isinstance(value, float) else value)
               for key, value in values.items()}
-    return {
+    return place({
         "coa": {"ports": COA_PORTS.split(), "elements": render(COA, values),
                 "comments": {title: comment for title, comment, _ in COA if comment}},
         "coa_gm": {"ports": COA_GM_PORTS.split(), "elements": render(COA_GM, values),
                    "comments": {title: comment for title, comment, _ in COA_GM if comment}},
-    }
+    })
+
+
+def place(layout):
+    """The common-centroid placement of the matched groups of every cell,
+    which the layout draws; the dummies take the count it draws."""
+    for cell, data in layout.items():
+        try:
+            data["groups"] = placement.cell_groups(cell, data["elements"])
+        except placement.PlacementError as error:
+            raise DesignError(f"{cell}: {error}") from error
+    return layout
 
 
 def scale_element(layout, cell, name, factor):
@@ -956,7 +977,7 @@ def write_json(sizing, layout, path=SIZING):
     figures = {corner: {key: value for key, value in f.items()}
                for corner, f in sizing.corners.items()}
     document = {"generator": "python -m recamp size", "values": sizing.values,
-                "log": sizing.log, "corners": figures, "cells": layout}
+                "log": sizing.log, "corners": figures, "cells": place(layout)}
     path.write_text(json.dumps(document, indent=1) + "\n")
     return path
 

@@ -89,3 +89,36 @@ def test_two_figures_at_a_corner_keep_their_order(tmp_path):
     text = HEADER + "servo,tt,0.5,V,layout\n" + full("servo", "V", [1, 2, 3, 4, 5, 6, 7])
     body = spec_table.corner_table(spec_table.read_values(write(tmp_path, text)), ["servo"])
     assert "     - 0.5, 1" in body
+
+
+# ------------------------------------------------------------------------------
+# Rows over mismatch samples
+# ------------------------------------------------------------------------------
+
+SAMPLES = ("rin_max_mc_corners,sf_cold sample 1,900,ohm,layout\n"
+           "rin_max_mc_corners,sf_cold sample 2,1200,ohm,layout\n"
+           "rin_max_mc_corners,ss_cold sample 1,700,ohm,layout\n")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sample_rows_give_least_and_greatest(tmp_path, order):
+    text = HEADER + "".join(SAMPLES.splitlines(True)[::order])
+    body = spec_table.sample_table(spec_table.read_values(write(tmp_path, text)),
+                                   ["rin_max_mc_corners"])
+    cells = [line.strip("*- ").strip() for line in body.splitlines()[9:]]
+    assert cells[:6] == ["rin_max_mc_corners", "ss_cold", "ohm", "1", "700", "700"]
+    assert cells[6:] == ["rin_max_mc_corners", "sf_cold", "ohm", "2", "900", "1200"]
+
+
+def test_sample_rows_beside_an_earlier_run(tmp_path):
+    before = tmp_path / "before.csv"
+    before.write_text(HEADER + "rin_max_mc_corners,sf_cold sample 1,1277,ohm,layout\n")
+    table = spec_table.read_values(write(tmp_path, HEADER + SAMPLES))
+    body = spec_table.sample_table(table, ["rin_max_mc_corners"], spec_table.read_values(before))
+    assert "     - 1277 / 1200" in body and "     - new / 700" in body
+
+
+def test_missing_sample_row_fails(tmp_path):
+    table = spec_table.read_values(write(tmp_path, HEADER + SAMPLES))
+    with pytest.raises(spec_table.TableError, match="iq_mc has no figures"):
+        spec_table.sample_table(table, ["iq_mc"])

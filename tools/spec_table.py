@@ -72,10 +72,44 @@ def corner_table(table, names, before=None):
     return "\n".join(lines) + "\n"
 
 
+def sample_table(table, names, before=None):
+    """Rows over mismatch samples by corner: the count of figures, the least
+    and the greatest, each earlier / now beside an earlier table. A
+    statistic row (mean and three sigma) gives its two bounds as figures."""
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Row", "     - Corner", "     - Unit", "     - Figures", "     - Least",
+             "     - Greatest"]
+
+    def by_corner(entry):
+        found = {}
+        for where, values in entry["where"].items():
+            found.setdefault(where.split()[0].rstrip(","), []).extend(values)
+        return found
+
+    for name in names:
+        if name not in table:
+            raise TableError(f"row {name} has no figures")
+        now = by_corner(table[name])
+        earlier = by_corner(before[name]) if before is not None and name in before else {}
+        for corner in [c for c in CORNERS if c in now]:
+            cells = []
+            for pick in (len, min, max):
+                cell = figures([pick(now[corner])])
+                if before is not None:
+                    old = earlier.get(corner)
+                    cell = ("new" if old is None else figures([pick(old)])) + f" / {cell}"
+                cells.append(cell)
+            lines += [f"   * - {name}", f"     - {corner}", f"     - {table[name]['unit']}"]
+            lines += [f"     - {cell}" for cell in cells]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Render signoff values.csv as an RST table")
     parser.add_argument("values")
     parser.add_argument("--rows", required=True, help="comma-separated row names")
+    parser.add_argument("--samples", help="comma-separated rows over mismatch samples, "
+                        "tabled apart by corner")
     parser.add_argument("--run", required=True, help="the run that made the figures")
     parser.add_argument("--before", help="values.csv of an earlier run, shown beside")
     parser.add_argument("--before-run", help="the run that made the earlier figures")
@@ -87,6 +121,8 @@ def main(argv=None):
         table = read_values(arguments.values)
         before = read_values(arguments.before) if arguments.before else None
         body = corner_table(table, arguments.rows.split(","), before)
+        if arguments.samples:
+            body += "\n" + sample_table(table, arguments.samples.split(","), before)
     except TableError as error:
         print(f"spec_table: {error}", file=sys.stderr)
         return 1
