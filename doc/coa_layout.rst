@@ -95,11 +95,18 @@ their drawn size (``make layout``).
      - substrate
      - 34.6 x 14.4
 
-The dummies have gate, source and drain on the net of their well (vr, vdd,
-vss, t, or vdd and vss in the wells of M10 and M13) and stand in the
+The dummies have gate, source and drain on the net of their well (vr,
+vdd, vss, t, and wp or wn in the wells of M10 and M13) and stand in the
 schematic with the count the layout draws; sign-off drops them as shorted
 devices. MD13 to MD18 are new with this layout: the dummies of the split
-wells and of the buffer's pair.
+wells and of the buffer's pair. The dummies of the split wells first sat
+on vdd and vss, where the servo's forward bias of 0.14 to 0.17 V opens
+their junctions into the well. A sign-off run of that working state, not
+committed, moved offset_systematic at ss_hot from 0.81 mV (row layout,
+sign-off run of commit e8fd80a) to 2.83 mV and took offset_3sigma_corners
+there to 5.41 mV; the same deck with the sixteen dummies' junctions taken
+out gave 0.92 mV. Tied to their wells they give 0.91 mV (``signoff sim
+signoff/coa.toml zin --corner ss_hot`` at commit 9be0a74).
 
 1.2 Wiring of a group
 ---------------------
@@ -172,7 +179,19 @@ The buffer's output devices MV10 and MV6 sit between the two input groups,
 which reach vr from their near ends: the series resistance of vr raises the
 loop gain (design review F1), and section 5 gives its extracted value.
 
-@AREA@
+The layout of ``coa`` measures 159.1 by 359.2 um, 57,135 um2 (``make
+layout`` at commit 9be0a74), with ``coa_gm`` at 52.2 by 63.3 um inside it;
+the row layout before it measured 207.4 by 375.6 um, 77,894 um2 (``make
+layout`` at commit e8fd80a). The rows take 284.6 um of the height and the
+eleven channels 74.6 um. The aim of section 4 of the architecture, twice
+the summed gate and MIM area of the sizing (12,458 and 5,246 um2, which
+makes 35,408 um2, written as 35,000 um2 in the goal of signoff/coa.toml), is
+not reached and stays open in signoff/pending. The capacitors take a row of
+their own (134 by 53.6 um), because a MIM capacitor over devices would lie
+across the metal3 columns that take every terminal to its channel; the
+channels take a fifth of the height; and a row of single fingers needs up
+to 40% more width than the same devices interdigitated on shared diffusion
+(1.85 um against 1.29 um a finger at L = 1 um).
 
 3. Taps and extraction size
 ===========================
@@ -203,10 +222,24 @@ not begin or end with a dummy, when the centroids of the devices of a group
 differ by more than 10 nm in either axis, when no group is found, when the
 number of groups differs from the number drawn (seven in coa.gds, two in
 coa_gm.gds), or when a layout is missing or cannot be read. It prints one
-line per group and the worst centroid spread. Its output on the layout of
-this report follows.
+line per group and the worst centroid spread.
 
-@MATCHING@
+The output below is that of ``make check-matching`` at commit 9be0a74.
+
+.. code-block:: text
+
+   coa.gds: nfet 10/2 gate vr/vref (tv-va1, tv-xa1): 2 devices in 2 rows, dx 0.0 nm, dy 0.0 nm, pass
+   coa.gds: nfet 20/1 gate g5 (d5-in, g5-m, g5-vr, m-sn): 4 devices in 2 rows, dx 0.0 nm, dy 0.0 nm, pass
+   coa.gds: nfet 5/1 gate d22/d23 (d22-vss, d23-vss, vss-x27, vss-x29): 4 devices in 2 rows, dx 0.0 nm, dy 0.0 nm, pass
+   coa.gds: nfet 6/1 gate d7 (d7-vss, g7-vss, s16-vss): 3 devices in 6 rows, dx 0.0 nm, dy 0.0 nm, pass
+   coa.gds: pfet 10/0.5 gate inm,vcm/inp,z (d22-t, d23-t): 2 devices in 2 rows, dx 0.0 nm, dy 0.0 nm, pass
+   coa.gds: pfet 15/0.5 gate g7 (d7-in, g7-m, g7-vr, m-sp): 4 devices in 2 rows, dx 0.0 nm, dy 0.0 nm, pass
+   coa.gds: pfet 6/0.5 gate d5 (d5-vdd, g5-vdd, s15-vdd): 3 devices in 6 rows, dx 0.0 nm, dy 0.0 nm, pass
+   matching: coa.gds: 7 groups, 0 failing, worst spread 0.0 nm in pfet 6/0.5 gate d5 (d5-vdd, g5-vdd, s15-vdd)
+   coa_gm.gds: nfet 5/1 gate d22/d23 (d22-vss, d23-vss, vss-x27, vss-x29): 4 devices in 2 rows, dx 0.0 nm, dy 0.0 nm, pass
+   coa_gm.gds: pfet 10/0.5 gate inm/inp (d22-t, d23-t): 2 devices in 2 rows, dx 0.0 nm, dy 0.0 nm, pass
+   matching: coa_gm.gds: 2 groups, 0 failing, worst spread 0.0 nm in pfet 10/0.5 gate inm/inp (d22-t, d23-t)
+   matching: PASS
 
 Its tests (tests/test_matching.py) draw fingers in KLayout: a group 9 nm
 off in x or in y passes and 11 nm off fails, a row without its left or
@@ -228,7 +261,62 @@ M6 and M8 (tools/wire_resistance.py: the mean rise of the source terminals
 per ampere of their whole current). The study's figures follow; the item
 stays open in signoff/pending.
 
-@RC@
+The netlist of ``coa`` with wire resistance holds 7,930 resistors and
+4,171 capacitors on 3,003 nodes, with the same 600 transistors; the
+sign-off's extraction holds 1,059 capacitors on the nets (``make
+rc-study`` and ``signoff run signoff/coa.toml --only pex`` at commit
+9be0a74). The table below gives the time of the op bench at tt (an
+operating point and an AC sweep of 70 points) and of one zin sample at tt
+(seed 5, an operating point and 180 AC points, model reading included), each
+on one core, with ngspice's default solver and with KLU (``.option klu``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 16 16 16
+
+   * - Netlist
+     - op, default (s)
+     - op, KLU (s)
+     - zin, default (s)
+     - zin, KLU (s)
+   * - wiring capacitance
+     - 15.3
+     - 16.6
+     - 8.4
+     - 24.1
+   * - wire resistance and capacitance
+     - 199
+     - 36.0
+     - 193
+     - 82.2
+
+The 170 samples of the zin bench, which the locked rows run, took 1,870
+run-seconds with wiring capacitance on two cores ("Recamp architecture",
+section 7). With wire resistance each takes about ten times as long even
+with KLU, near two hours on two cores, which the CI's hour cannot hold. The
+sign-off therefore keeps parasitics = "c".
+
+The samples also show that the operating point of the extracted cell with
+wire resistance is not unique. The zin bench at tt over seeds 1 to 50,
+run by tools/simulate.py with the sign-off's start-up and KLU on that
+netlist, gave rin_dc_ohm from -146 to 1281 ohm, negative in 7 samples,
+where the sign-off's 50 samples with wiring capacitance stay positive. Seed 4 gave
+-146 ohm and vos_mv -0.06 with the start-up file (ngbehavior hsa), and
++87 ohm and -1.69 mV with one thread alone; seed 36 gave -141 and +246 ohm.
+One operating point at every point of the envelope is the servo issue's
+(design review T4); the extraction with wire resistance waits for it and
+for a CI budget that holds it.
+
+The wire resistance of vr from the buffer's output fingers (MV10) to the
+sources of M6 is 36.6 ohm, and 39.3 ohm to those of M8: the mean rise of
+the source terminals per ampere of their whole current
+(tools/wire_resistance.py on the same netlist). A hand estimate of the path
+gives some 10 ohm of metal (the 1.2 um track from MV10 to the input groups,
+the metal3 columns and the 0.38 um tracks over the groups) and 22 ohm from
+the 178 ohm that the extraction puts between every W = 20 um source strip
+and its device terminal, eight strips in parallel: 32 ohm against 36.6 ohm.
+A trial placement during this work, not committed, with MV10 and MV6 left
+of input_n and one column for each net of a group, gave 50 and 62 ohm.
 
 6. Planted faults
 =================
