@@ -2,9 +2,9 @@
 .. coa_layout.rst      Layout of the amplifier and its matching check
 .. ============================================================================
 
-==============================
+==================================
 Current-mode amplifier coa, layout
-==============================
+==================================
 
 The layout of ``coa`` and ``coa_gm`` is drawn by the Magic Tcl scripts in
 layout/ from the sizing of ``python -m recamp size`` (build/sizing/coa.json),
@@ -179,7 +179,7 @@ The buffer's output devices MV10 and MV6 sit between the two input groups,
 which reach vr from their near ends: the series resistance of vr raises the
 loop gain (design review F1), and section 5 gives its extracted value.
 
-The layout of ``coa`` measures 159.1 by 359.2 um, 57,135 um2 (``make
+The layout of ``coa`` measures 159.1 by 359.2 um, 57,131 um2 (``make
 layout`` at commit 9be0a74), with ``coa_gm`` at 52.2 by 63.3 um inside it;
 the row layout before it measured 207.4 by 375.6 um, 77,894 um2 (``make
 layout`` at commit e8fd80a). The rows take 284.6 um of the height and the
@@ -265,7 +265,8 @@ The netlist of ``coa`` with wire resistance holds 7,930 resistors and
 4,171 capacitors on 3,003 nodes, with the same 600 transistors; the
 sign-off's extraction holds 1,059 capacitors on the nets (``make
 rc-study`` and ``signoff run signoff/coa.toml --only pex`` at commit
-9be0a74). The table below gives the time of the op bench at tt (an
+9be0a74, whose layout this report describes). On these netlists the table
+below gives the time of the op bench at tt (an
 operating point and an AC sweep of 70 points) and of one zin sample at tt
 (seed 5, an operating point and 180 AC points, model reading included), each
 on one core, with ngspice's default solver and with KLU (``.option klu``).
@@ -310,7 +311,7 @@ for a CI budget that holds it.
 The wire resistance of vr from the buffer's output fingers (MV10) to the
 sources of M6 is 36.6 ohm, and 39.3 ohm to those of M8: the mean rise of
 the source terminals per ampere of their whole current
-(tools/wire_resistance.py on the same netlist). A hand estimate of the path
+(tools/wire_resistance.py, ``make rc-study`` at commit 9be0a74). A hand estimate of the path
 gives some 10 ohm of metal (the 1.2 um track from MV10 to the input groups,
 the metal3 columns and the 0.38 um tracks over the groups) and 22 ohm from
 the 178 ohm that the extraction puts between every W = 20 um source strip

@@ -61,8 +61,8 @@ severity, the fix taken and the check that covers it.
        to 1.01 kohm), recorded in doc/attempts and open in signoff/pending.
        The layout puts the buffer's output devices MV10 and MV6 between the
        two input groups; with wire resistance extracted (``make
-       rc-study``) vr has 37 to 39 ohm of wiring from MV10 to the sources
-       of M6 and M8 (doc/coa_layout.rst, section 5).
+       rc-study`` at commit 9be0a74) vr has 36.6 and 39.3 ohm of wiring
+       from MV10 to the sources of M6 and M8 (doc/coa_layout.rst, section 5).
    * - F2
      - The M10 to M9 ratio follows VSD: 0.68 to 1.44 over the corners at
        L = 0.5 um.

@@ -52,8 +52,7 @@ set net_classes(coa) {
 # which are 1.2 um wide. The return node carries the whole feedback current
 # of the input stage, and a series resistance there raises the loop gain
 # (design review F1), so the buffer's output devices MV10 and MV6 sit
-# between the two input groups, which reach it from their near ends, with
-# MV8 and MV9, which drive the gate of MV10.
+# between the two input groups, which reach it from their near ends.
 set wide_nets(coa) {vr}
 
 # ------------------------------------------------------------------------------
@@ -80,7 +79,7 @@ set placement(coa) {
     {CWN   CC   CWP}
     {MV4:* MV5:* MO3  MO4}
     {MV4:* MV5:* MO6  MO7}
-    {@buffer_pair MVC1 MVC2 MV3  MVB2 MCV  MRA3 MRB3 RRA  RRB}
+    {@buffer_pair MVC1 MVC2 MV3  MVB2 MCV  MV9  MV8  MRA3 MRB3 RRA  RRB}
     {MVB1  MRA1 MRB1 MB1  MB2  MB5  MB7  MB9  MV11 MV7  MRA2 MRB2 MB4  MB6  MB3  MB8
      MB10}
     {RP    RN   MW5  MW1  RW   MW2  MW6  MW8  MW9  CHN  CHP}
@@ -88,5 +87,5 @@ set placement(coa) {
     {MCS   MCR  RS   MO9  MO8  MO5  MS3}
     {M15   MP5  MP1  MP2  M16  M17  MN1  MN2  MN5  MP3  MP4  MSP}
     {M1    @mirror_p M4 @mirror_n}
-    {@input_n MV10 MV9  MV8  MV6  @input_p GM}
+    {@input_n MV10 MV6  @input_p GM}
 }
