@@ -10,7 +10,7 @@ LAYOUT   := $(wildcard layout/*.tcl)
 TABLES   := build/tables/index.json
 SIZING   := build/sizing/coa.json
 
-.PHONY: all tables small-table size netlist check-sizing layout lef check-matching rc-study picture \
+.PHONY: all tables small-table size netlist check-sizing layout lef check-matching rc-study rc-spec picture \
         test signoff predict figures sizing-figures layout-figures gloop clean python-packages
 
 # ------------------------------------------------------------------------------
@@ -82,6 +82,11 @@ rc-study: layout
 	signoff run signoff/coa.toml -D extraction=rc --only pex
 	$(PYTHON) tools/wire_resistance.py build/signoff/coa/netlists/coa.spice vr --to y:nfet \
 	    --from g5:nfet --from g7:pfet
+
+# Every row of the specification on the netlist with wire resistance, with
+# the KLU solver; a study that takes hours, outside the CI
+rc-spec: layout
+	signoff run signoff/coa.toml -D extraction=rc -D solver=klu --only spec
 
 # The picture of the layout in doc/
 picture: layout

@@ -313,7 +313,43 @@ The 170 samples of the zin bench, which the locked rows run, took 1,870
 run-seconds with wiring capacitance on two cores ("Recamp architecture",
 section 7). With wire resistance each takes about ten times as long even
 with KLU, near two hours on two cores, which the CI's hour cannot hold. The
-sign-off therefore keeps parasitics = "c".
+sign-off therefore keeps parasitics = "c", and item 3 of the layout issue,
+the sign-off with wire resistance, is not done.
+
+The time goes into the operating point, which every bench solves twice (its
+``op`` and the one that ``ac`` or ``tran`` solves again). The table below
+gives the operating point alone at tt without mismatch, from ngspice's
+``rusage all`` after the ``op`` of the op bench on one core (netlists of
+``make rc-study`` at commit 9be0a74, run on 2026-12-21 with the sign-off's
+start-up and options). Wire resistance doubles the equations and the Newton
+iterations, and each factorisation of the matrix takes ten times as long with
+KLU and 120 times with the default solver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 19 19
+
+   * - Netlist
+     - equations
+     - iterations
+     - factorisation, default (ms)
+     - factorisation, KLU (ms)
+   * - wiring capacitance
+     - 2,939
+     - 344
+     - 0.8
+     - --
+   * - wire resistance and capacitance
+     - 5,833
+     - 761
+     - 96
+     - 7.6
+
+The operating point took 2.0 s with wiring capacitance and the default
+solver, and 10.7 s (KLU) and 94 s (default) with wire resistance. With a
+mismatch sample it is slower still: at tt, seed 4, dynamic gmin stepping
+failed on the netlist with wire resistance and true gmin stepping took 34 s
+with KLU (same run).
 
 The samples also show that the operating point of the extracted cell with
 wire resistance is not unique. The zin bench at tt over seeds 1 to 50,
@@ -392,11 +428,11 @@ layout.
 9. Run time
 ===========
 
-The steps of ``.ci/run`` on a clean clone under ``taskset -c 0,1`` with an
-empty HOME and nothing else running took the times below (CI run of commit
-dfe3df2, which differs from this layout only in the place of MV8 and MV9),
-beside the clean clone of commit 0a0e9c5 that "Recamp architecture",
-section 7, records.
+The steps of ``.ci/run`` on a clean clone of commit 0882c62 under ``taskset
+-c 0,1`` with an empty HOME and nothing else running took the times below
+(run of 2026-12-21, exit 0, SIGNOFF OPEN on the pending rows alone), beside
+the clean clone of commit 0a0e9c5 that "Recamp architecture", section 7,
+records.
 
 .. list-table::
    :header-rows: 1
@@ -404,34 +440,40 @@ section 7, records.
 
    * - Step
      - Commit 0a0e9c5 (s)
-     - Commit dfe3df2 (s)
+     - Commit 0882c62 (s)
    * - tables
      - 144
-     - 232
+     - 251
    * - build
      - 31
-     - 56
+     - 62
+   * - check-sizing and matching
+     - --
+     - 12
    * - unit tests
      - 186
-     - 241
+     - 263
    * - sign-off
      - 2117
-     - 3068
+     - 3312
    * - prediction
      - 105
-     - 185
+     - 248
    * - total
      - 2607
-     - 3797
+     - 4152
 
-The run exceeds the hour by some 3 minutes. The tables step, whose code is
-unchanged, took 1.6 times as long as in the recorded run, and the sign-off's
-transient benches run on a layout of the same size: the pattern bench at tt
-takes 126 s of transient on one core with the netlist of the row layout
-(sign-off run of commit e8fd80a) and 131 s with that of this layout, with
-6,566 accepted time points each. The machine of this run is therefore some
-1.5 times slower than the recorded one. What the layout adds is the three
-faults (about 270 s of the 354 s of the faults check), the matching check
-(3 s) and its tests. Of the sign-off's run-seconds, the 170 zin samples took
-1,839, the startup bench 1,869 (267 s a corner) and the pattern bench 1,230
-(176 s a corner).
+The run exceeds the hour by 692 s. The tables step, whose code is unchanged,
+took 1.7 times as long as in the recorded run, and the prediction step 2.4
+times; the pattern bench at tt takes 126 s of transient on one core with the
+netlist of the row layout (sign-off run of commit e8fd80a) and 131 s with
+that of this layout, with 6,566 accepted time points each. Much of the
+overrun is therefore this machine, which was slower than the recorded one
+by a factor that varies between steps, but the run as measured is over the
+hour. What the layout adds is the three faults (about 270 s of the 399 s of
+the faults check), the matching check (4 s) and its tests. Of the
+sign-off's run-seconds (from the start and end of each run's files), the
+177 zin runs took 2,194, the startup bench 2,017 (288 s a corner) and the
+pattern bench 1,114 (159 s a corner). The startup bench's length follows the
+servo's settling time, which the servo issue is to bring under 100 us; that
+is where the room for the hour, and for the array, lies.

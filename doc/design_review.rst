@@ -148,7 +148,11 @@ severity, the fix taken and the check that covers it.
        table step, .ci/run on a clean clone of commit 9324be2 under
        ``taskset -c 0,1`` (2026-12-20) took 2844 s: tables 192 s, build 9 s,
        unit tests 279 s, sign-off 2361 s. The unit tests run over the plan's
-       cap of 3 minutes for their step.
+       cap of 3 minutes for their step. Open again with the layout: .ci/run
+       on a clean clone of commit 0882c62 under ``taskset -c 0,1``
+       (2026-12-21) took 4152 s, over the hour: tables 251 s, build 62 s,
+       unit tests 263 s, sign-off 3312 s, prediction 248 s; the startup
+       bench alone took 2,017 run-seconds (doc/coa_layout.rst, section 9).
    * - F11
      - Retention falls short at ff and 85 C.
      - retention (stretch)
