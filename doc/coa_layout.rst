@@ -29,7 +29,10 @@ deck and in Magic's full rules, LVS matches ``coa`` (135 devices) and
 the specification that the row layout met is met; section 6 gives the
 figures. rin_max_mc_corners, vr_rout_1meg and vr_rout_10meg stay open, as
 before, and the area of 57,135 um2 misses its aim of 35,000 um2. The three
-layout faults are caught.
+layout faults are caught. With wire resistance (section 5) three rows over
+the mismatch samples fail, rin_positive_mc, rin_positive_mc_corners and
+rin_max_mc, and the sign-off would outlast the CI's hour three times over, so
+the sign-off still extracts wiring capacitance alone.
 
 1. Matched groups
 =================
@@ -276,8 +279,10 @@ The sign-off extracts wiring capacitance (parasitics = "c"). ``make
 rc-study`` runs its extraction with wire resistance (``-D extraction=rc``)
 and the resistance of vr from the buffer's output fingers to the sources of
 M6 and M8 (tools/wire_resistance.py: the mean rise of the source terminals
-per ampere of their whole current). The study's figures follow; the item
-stays open in signoff/pending.
+per ampere of their whole current). The study's figures follow. The
+sign-off with wire resistance is not adopted; signoff/pending cannot hold it,
+because signoff takes no row under which nothing fails, so it is written
+here.
 
 The netlist of ``coa`` with wire resistance holds 7,930 resistors and
 4,171 capacitors on 3,003 nodes, with the same 600 transistors; the
@@ -351,16 +356,73 @@ mismatch sample it is slower still: at tt, seed 4, dynamic gmin stepping
 failed on the netlist with wire resistance and true gmin stepping took 34 s
 with KLU (same run).
 
-The samples also show that the operating point of the extracted cell with
-wire resistance is not unique. The zin bench at tt over seeds 1 to 50,
-run by tools/simulate.py with the sign-off's start-up and KLU on that
-netlist, gave rin_dc_ohm from -146 to 1281 ohm, negative in 7 samples,
-where the sign-off's 50 samples with wiring capacitance stay positive. Seed 4 gave
--146 ohm and vos_mv -0.06 with the start-up file (ngbehavior hsa), and
-+87 ohm and -1.69 mV with one thread alone; seed 36 gave -141 and +246 ohm.
-One operating point at every point of the envelope is the servo issue's
-(design review T4); the extraction with wire resistance waits for it and
-for a CI budget that holds it.
+``make rc-spec`` runs every row of the specification on the netlist with
+wire resistance, with KLU. At commit 0ded29b (run of 2026-12-21 on eight
+cores) its spec check took 2,930 s and 20,317 run-seconds, against 5,735
+run-seconds for the same benches in the CI run of commit 0882c62 (start and
+end of each run's files): some 10,200 s for the spec check alone on two
+cores. Every row at the seven corners without mismatch holds, and so do the
+offset rows, iq_mc, iq_mc_corners and the transient rows; three rows over
+the mismatch samples that the sign-off meets fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 30 30
+
+   * - Row
+     - Limit
+     - Wiring capacitance (CI run of commit 0882c62)
+     - Wire resistance (``make rc-spec`` at commit 0ded29b)
+   * - rin_positive_mc
+     - 1 ohm
+     - 272 ohm least
+     - -146 ohm at tt, sample 4; 7 of 50 under the limit
+   * - rin_positive_mc_corners
+     - 1 ohm
+     - 233 ohm least
+     - -168 ohm at ff_cold, sample 4; 8 of 120 under
+   * - rin_max_mc
+     - 1000 ohm
+     - 912 ohm
+     - 1281 ohm at tt, sample 13
+   * - rin_max_mc_corners (open)
+     - 1000 ohm
+     - 1468 ohm; 15 of 120 over
+     - 1807 ohm at ss_cold, sample 13; 22 of 120 over
+   * - rin_max
+     - 1000 ohm
+     - 954 ohm at sf_cold
+     - 977 ohm at sf_cold
+   * - zin_passive
+     - 1 ohm
+     - 79 ohm at ff_cold
+     - 105 ohm at ff_cold
+   * - vr_rout_1meg (open)
+     - 50 ohm
+     - 152 to 416 ohm
+     - 177 to 468 ohm
+   * - vr_rout_10meg (open)
+     - 50 ohm
+     - 844 to 1499 ohm
+     - 860 to 1516 ohm
+
+The offset and the quiescent current of every zin sample agree between the
+two runs within 0.10 mV and 0.16 uA, so each sample draws the same mismatch
+and reaches the same bias point; its input resistance does not. Sample 4 is
+the lowest at every corner (-168 ohm at ff_cold and -146 ohm at tt, against
+287 and 337 ohm with wiring capacitance) and sample 13 the highest (1,807 ohm
+at ss_cold and 1,281 ohm at tt, against 809 and 496 ohm). Wire resistance
+therefore makes the loop gain that the servo holds far more sensitive to the
+mismatch of some devices; which devices, and whether the source-strip
+resistance of the next paragraph is the path, is not found yet. It
+is a find for the servo issue (design review T2, room on both bounds of rin),
+together with the CI budget. Item 3 of the layout issue waits for both.
+
+Runs made earlier in this work with tools/simulate.py and a start-up file
+of their own gave seed 4 at +87 ohm with an offset of -1.69 mV, against
+-146 ohm and -0.06 mV with the sign-off's start-up. The offsets show two
+different mismatch draws, so those runs do not show a second operating point
+of one sample, and this report no longer claims one.
 
 The wire resistance of vr from the buffer's output fingers (MV10) to the
 sources of M6 is 36.6 ohm, and 39.3 ohm to those of M8: the mean rise of
