@@ -61,9 +61,25 @@ def model_lines(corner, mismatch=False, models=MODELS):
 
 
 def spice_settings(config=ROOT / "signoff/coa.toml"):
+    """The start-up lines and the options of the sign-off's [spice] table.
+
+    The entries of [vars] are put in with their default values, as the
+    sign-off puts them in without -D; any other $NAME fails, since ngspice
+    would read it as an option."""
     with open(config, "rb") as handle:
-        spice = tomllib.load(handle).get("spice", {})
-    return KIT_INIT + list(spice.get("init", [])), spice.get("options", "")
+        table = tomllib.load(handle)
+    spice, variables = table.get("spice", {}), table.get("vars", {})
+
+    def expand(text):
+        def value(match):
+            name = match[1] or match[2]
+            if name not in variables:
+                raise ValueError(f"{config}: ${name} in [spice] is not an entry of [vars]")
+            return str(variables[name])
+        return re.sub(r"\$\{(\w+)\}|\$(\w+)", value, text)
+
+    init = [expand(line) for line in spice.get("init", [])]
+    return KIT_INIT + init, " ".join(expand(spice.get("options", "")).split())
 
 
 # ------------------------------------------------------------------------------

@@ -195,6 +195,28 @@ def test_settings_from_another_configuration(tmp_path):
     assert simulate.spice_settings(config) == (["set ngbehavior=hsa", "set num_threads=2"], "")
 
 
+def test_settings_put_in_the_default_of_a_variable(tmp_path):
+    config = tmp_path / "vars.toml"
+    config.write_text('[vars]\nsolver = "klu"\nsteps = 5\n'
+                      '[spice]\ninit = ["set num_threads=${steps}"]\n'
+                      'options = "noopiter $solver"\n')
+    assert simulate.spice_settings(config) == (["set ngbehavior=hsa", "set num_threads=5"],
+                                               "noopiter klu")
+
+
+def test_settings_drop_an_empty_variable(tmp_path):
+    config = tmp_path / "empty.toml"
+    config.write_text('[vars]\nsolver = ""\n[spice]\noptions = "noopiter $solver rshunt=1e12"\n')
+    assert simulate.spice_settings(config)[1] == "noopiter rshunt=1e12"
+
+
+def test_settings_unknown_variable_fails(tmp_path):
+    config = tmp_path / "unknown.toml"
+    config.write_text('[vars]\nsolver = ""\n[spice]\noptions = "noopiter $solvr"\n')
+    with pytest.raises(ValueError, match="solvr"):
+        simulate.spice_settings(config)
+
+
 def test_settings_missing_configuration_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         simulate.spice_settings(tmp_path / "missing.toml")
