@@ -411,11 +411,15 @@ two runs within 0.10 mV and 0.16 uA, so each sample draws the same mismatch
 and reaches the same bias point; its input resistance does not. Sample 4 is
 the lowest at every corner (-168 ohm at ff_cold and -146 ohm at tt, against
 287 and 337 ohm with wiring capacitance) and sample 13 the highest (1,807 ohm
-at ss_cold and 1,281 ohm at tt, against 809 and 496 ohm). Wire resistance
-therefore makes the loop gain that the servo holds far more sensitive to the
+at ss_cold and 1,281 ohm at tt, against 809 and 496 ohm). The servo holds
+the wells of sample 4 at tt at 0.149 and 0.140 V of forward bias with wiring
+capacitance and at 0.152 and 0.141 V with wire resistance (the decks of that
+sample from the CI run of commit de5338f and from ``make rc-spec``, run
+again on 2026-12-21 with the well biases printed). Wire resistance therefore
+makes the loop gain at the servo's set point far more sensitive to the
 mismatch of some devices; which devices, and whether the source-strip
-resistance of the next paragraph is the path, is not found yet. It
-is a find for the servo issue (design review T2, room on both bounds of rin),
+resistance of the next paragraph is the path, is not found yet. It is a
+find for the servo issue (design review T2, room on both bounds of rin),
 together with the CI budget. Item 3 of the layout issue waits for both.
 
 Runs made earlier in this work with tools/simulate.py and a start-up file
