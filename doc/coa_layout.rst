@@ -321,8 +321,8 @@ with KLU, near two hours on two cores, which the CI's hour cannot hold. The
 sign-off therefore keeps parasitics = "c", and item 3 of the layout issue,
 the sign-off with wire resistance, is not done.
 
-The time goes into the operating point, which every bench solves twice (its
-``op`` and the one that ``ac`` or ``tran`` solves again). The table below
+The time goes into the operating point, which the op, zin, ai, loop and cmrr
+benches solve twice (their ``op`` and the one that ``ac`` solves again). The table below
 gives the operating point alone at tt without mismatch, from ngspice's
 ``rusage all`` after the ``op`` of the op bench on one core (netlists of
 ``make rc-study`` at commit 9be0a74, run on 2026-12-21 with the sign-off's
