@@ -32,7 +32,9 @@ before, and the area of 57,135 um2 misses its aim of 35,000 um2. The three
 layout faults are caught. With wire resistance (section 5) three rows over
 the mismatch samples fail, rin_positive_mc, rin_positive_mc_corners and
 rin_max_mc, and the sign-off would outlast the CI's hour three times over, so
-the sign-off still extracts wiring capacitance alone.
+the sign-off still extracts wiring capacitance alone (an estimate from the
+run-seconds of an eight-core run; the sign-off with wire resistance was not
+run on two cores).
 
 1. Matched groups
 =================
@@ -316,8 +318,10 @@ on one core, with ngspice's default solver and with KLU (``.option klu``).
 
 The 170 samples of the zin bench, which the locked rows run, took 1,870
 run-seconds with wiring capacitance on two cores ("Recamp architecture",
-section 7). With wire resistance each takes about ten times as long even
-with KLU, near two hours on two cores, which the CI's hour cannot hold. The
+section 7). With wire resistance the zin sample of the table took ten times
+as long even with KLU, and the 177 zin runs of ``make rc-spec`` below six
+times as long on average (77 s against 12.4 s), near two hours on two cores,
+which the CI's hour cannot hold. The
 sign-off therefore keeps parasitics = "c", and item 3 of the layout issue,
 the sign-off with wire resistance, is not done.
 
@@ -360,8 +364,9 @@ with KLU (same run).
 wire resistance, with KLU. At commit 0ded29b (run of 2026-12-21 on eight
 cores) its spec check took 2,930 s and 20,317 run-seconds, against 5,735
 run-seconds for the same benches in the CI run of commit 0882c62 (start and
-end of each run's files): some 10,200 s for the spec check alone on two
-cores. Every row at the seven corners without mismatch holds, and so do the
+end of each run's files). Half the run-seconds, some 10,200 s, is an
+estimate of the spec check alone on two cores; the sign-off with wire
+resistance was not run on two cores. Every row at the seven corners without mismatch holds, and so do the
 offset rows, iq_mc, iq_mc_corners and the transient rows; three rows over
 the mismatch samples that the sign-off meets fail.
 
@@ -495,8 +500,10 @@ layout.
 ===========
 
 The steps of ``.ci/run`` on a clean clone of commit 0882c62 under ``taskset
--c 0,1`` with an empty HOME and nothing else running took the times below
-(run of 2026-12-21, exit 0, SIGNOFF OPEN on the pending rows alone), beside
+-c 0,1`` with an empty HOME took the times below (run of 2026-12-21, exit
+0, SIGNOFF OPEN on the pending rows alone; during its first 25 minutes a
+unit-test run and a few single ngspice runs shared the machine on other
+cores, afterwards nothing else ran), beside
 the clean clone of commit 0a0e9c5 that "Recamp architecture", section 7,
 records.
 
