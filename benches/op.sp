@@ -16,6 +16,8 @@ ivr   0 xdut.vr dc 0 ac 1
 
 .control
 op
+* every vector of the operating point, for tools/node_range.py
+print all > nodes.txt
 let iq_ua      = -i(vdd)*1e6
 let m1_vds_v   = v(vdd) - v(xdut.g5)
 let m4_vds_v   = v(xdut.g7)

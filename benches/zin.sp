@@ -17,6 +17,8 @@ iin   0 in dc 0 ac 1
 
 .control
 op
+* every vector of the operating point, for tools/node_range.py
+print all > nodes.txt
 let vos_mv = (v(in) - v(vref))*1000
 let iq_ua  = -i(vdd)*1e6
 echo "vos_mv = $&vos_mv"

@@ -20,8 +20,11 @@ of the architecture", review of the loop-gain servo). This document records
 every finding, what was done about it, and the test or run that now covers
 it. The sized design (doc/coa_sizing.rst) changed the reference and the
 return-node buffer's pair to close the offset budget; that change was not put
-to a reviewer. A finding whose part is not built yet names the later work and stays
-open; its open item stands in signoff/pending.
+to a reviewer. The sized amplifier was reviewed afterwards ("Design review of
+the architecture", review of the sized amplifier, findings T1 to T5); section 8
+gives where T2 and T4 stand, and section 9 the review of the servo change that
+answers T4. A finding whose part is not built yet names the later work and
+stays open; its open item stands in signoff/pending.
 
 Figures marked "extracted" come from ``signoff run signoff/coa.toml`` at
 commit a83ff87 on 2026-12-20 unless another commit is named, on the netlists
@@ -521,3 +524,136 @@ the sign-off run of commit a83ff87 follows.
      - 3 uA at tt and 4 uA at ff_hot for the servo.
      - 1.33 uA at tt and 1.17 uA at ff_hot (schematic of commit 0f7e96f).
      - ``test_servo_budget``; iq met at 56 to 75 uA (extracted).
+
+8. Findings T1 to T5 of the review of the sized amplifier
+=========================================================
+
+The review of the sized amplifier ("Design review of the architecture",
+review of the sized amplifier) gave five faults. T1, T3 and T5 belong to the
+output-stage work and are open. T2 and T4 belong to the servo work; where they
+stand after the servo change of section 9 follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Finding
+     - Failing case
+     - As built
+     - Covered by, status
+   * - T1
+     - outp carries -2.6 to +3.9 uA at zero input; outn returns at most 5.7
+       to 6.7 uA.
+     - Unchanged.
+     - Open: output-stage work.
+   * - T2
+     - rin_max over 1 kohm in 6 of 60 samples at sf_cold; the least real part
+       of Zin negative in 10 of 40 at fs_cold.
+     - Unchanged: the d5 and d7 pole and the set point were not resized.
+     - Open. rin_max_mc_corners stands in signoff/pending; the project row
+       zin_passive_mc_corners now runs the least real part over the same
+       samples.
+   * - T3
+     - Iq up to 81.9 uA over mismatch at fs, 1.35 V, 85 C.
+     - Unchanged.
+     - Open: output-stage work; iq_mc and iq_mc_corners locked.
+   * - T4
+     - The extracted cell at ss, 1.35 V, 0 C, sample 1, landed on 679 uA
+       with the wells forward-biased by 0.93 and 0.76 V.
+     - The state was reproduced on the extracted cell of commit 0a0e9c5: wb
+       at 96.78 V, wa at -0.98 V, a node inside RW at 492 V and wd at
+       -0.24 V, held for 100 us by a transient. The kit's xhigh_po model
+       turns negative above about 230 V across a 20 um leg. Two junction
+       clamps on wa and wb removed that case (61.5 uA, by hand on the same
+       netlist) but not the cause: the sign-off run of the clamped design
+       found zin at sf_cold, sample 8, with RW's legs at up to -1614 V and
+       -2065 uA. RW is now a high_po resistor of the same value, whose model
+       is linear, and the clamps are gone.
+     - Project rows servo_state_case (the case on the extracted cell with
+       the sign-off's start-up), node_range, node_range_mc and
+       node_range_mc_corners (no node of any op or zin operating point more
+       than 0.1 V outside the rails, which caught sample 8), servo_one_state
+       and servo_clamp with their hot and ss points (loop-broken sweep, one
+       crossing, forward bias at most 0.3 V); ``tests/test_servo_state.py``
+       on the schematic.
+   * - T5
+     - ai_dc 58.97 dB at sf, 1.35 V, 85 C after extraction.
+     - Unchanged.
+     - Open: output-stage work.
+
+9. Review of the servo change
+=============================
+
+The change to the servo (two clamp pfets on the well driver's pair, the
+integrating capacitor split between vss and vdd, and 75 nA in the
+integrator's tail) was put to one fresh reviewer before layout, given the
+requirements of the servo issue, the plan and the schematic before and after.
+Its findings R1 to R3 led to the design as built, RW in high_po and no
+clamps, which a second fresh reviewer then ran (section 10).
+The reviewer ran the schematic at the seven locked corners and at envelope
+points (fs and ss at 1.35 V and 85 C or 0 C, ff at 1.35 V and 0 C, sf_cold,
+fs_cold), with mismatch seeds 1 to 3 at some of them, with the sign-off's
+simulator start-up. It did not run the extracted cell, the zin, ai, loop and
+cmrr benches, or the mismatch rows. Its three faults and their disposition
+follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Disposition
+   * - R1
+     - At fs, 1.35 V, 85 C the servo settles in 111 us without mismatch and
+       in 95 to 113 us over seeds 1 to 3 (wells within 3 mV, in within 2 mV
+       of their values at 250 us), against 206 us and 108 to 197 us before.
+       The wells need only about 25 mV there and the driver's mirrors run on
+       tens of nA; wp lags wn by about 20 us. The locked corners settle in
+       54 to 79 us.
+     - servo settling in the envelope
+     - As built, the startup bench's settle_us at that point is 90 us
+       without mismatch and 93 to 107 us in samples 1 to 3 (schematic). The
+       project row startup_settle holds the seven locked corners to 100 us;
+       the hot fs point stays a listed miss,
+       ``test_envelope_servo_settles_at_hot_fs`` (sample 2, expected to
+       fail).
+   * - R2
+     - Two 20 um xhigh_po legs in series with both ends held at 0.3 and
+       0.2 V reach a DC solution with their middle node at 8.3e8 V and
+       1.28 mA through them when the start is set near 232 V and noopiter
+       is off. In the whole cell with RW, Rn and Rp written as legs every
+       start met the normal point.
+     - the argument of the T4 fix
+     - Confirmed by the sign-off run of the clamped design: zin at sf_cold,
+       sample 8, met a state with RW's legs at up to -1614 V, wa at 4.3 V
+       and -2065 uA. RW is now high_po, whose model is linear, and every
+       operating point of the op and zin benches writes all its nodes:
+       tools/node_range.py prints how far the farthest lies outside the
+       rails, rows node_range, node_range_mc and node_range_mc_corners, at
+       most 0.1 V. Rn, Rp, RRA and RRB stay xhigh_po and are held by those
+       rows only.
+   * - R3
+     - The clamp pfets as reviewed (lvt, 0.42/0.5) leaked 47.5 nA at fs,
+       1.35 V, 85 C, a third of a tail, which cut the largest forward bias
+       there from 0.266 to 0.179 V.
+     - low
+     - The clamps were redrawn as standard-threshold pfets of 0.42/4 um
+       (0.46 pA at that point, ngspice by hand), then removed with the
+       change of RW.
+
+Checked by the reviewer with no fault shown: one crossing of the loop-broken
+sweep at every point it ran, up and back, with no hysteresis; the largest
+forward bias with the loop broken 0.179 to 0.291 V, under 0.3 V everywhere;
+wa and wb within 0.02 to 0.82 V over that sweep; every .nodeset and .ic
+start toward the second state (wb at 97 or 2300 V, wells at 0.9 V, sv at
+either rail) converging to or relaxing toward the normal point on the
+schematic, before and after; the pattern bench at eight points before and
+after, rin_after 282 to 747 ohm and offset_after -1.34 to +0.75 mV; the
+integrator capacitance at the operating sv, 3.3 to 4.2 pF against 3.9 to
+4.5 pF before; the overshoot of the wells during start-up, +15 to +39 mV,
+with rin still positive with the servo frozen at the peak (89.6 ohm at ff,
+1.35 V, 0 C, the least). Supply steps of 50 mV now move sv by 0.21 to
+0.26 V/V through the capacitor on vdd, and the wells and the offset by as
+much as before.

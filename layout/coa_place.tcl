@@ -82,9 +82,10 @@ set placement(coa) {
     {@buffer_pair MVC1 MVC2 MV3  MVB2 MCV  MV9  MV8  MRA3 MRB3 RRA  RRB}
     {MVB1  MRA1 MRB1 MB1  MB2  MB5  MB7  MB9  MV11 MV7  MRA2 MRB2 MB4  MB6  MB3  MB8
      MB10}
-    {RP    RN   MW5  MW1  RW   MW2  MW6  MW8  MW9  CHN  CHP}
+    {RW}
+    {RP    RN   MW5  MW1  MW2  MW6  MW8  MW9  CHN  CHP}
     {MW3   MW4  MW7  MS2  MS1  MN4  MN3  MO1  MO2}
-    {MCS   MCR  RS   MO9  MO8  MO5  MS3}
+    {MCS   MCR  RS   MO9  MO8  MO5  MS3  MCU}
     {M15   MP5  MP1  MP2  M16  M17  MN1  MN2  MN5  MP3  MP4  MSP}
     {M1    @mirror_p M4 @mirror_n}
     {@input_n MV10 MV6  @input_p GM}

@@ -166,29 +166,43 @@ XMS1  sn    sg    vdd vdd  pfet W=10   L=1    m={sense_ratio}
 XMS2  sr    sr    vdd vdd  pfet W=10   L=1    m=1
 XMS3  sr    nb    vss vss  nfet W={w_ms3}  L=4    m=1
 """),
-    ("Loop-gain servo: integrator", None, """
+    ("Loop-gain servo: integrator", """
+The integrating capacitor is split: four fingers from sv to vss and two from
+sv to vdd. The supply ramp then lifts sv to about a third of vdd, near the
+lower edge of the well driver's range, where it starts at zero bias without
+slewing up from ground first; with MO5 at 75 nA the servo settles within
+about 80 us at five corners, against up to 190 us with the whole capacitor
+on vss and 50 nA ("Current-mode amplifier coa with the loop-gain servo",
+section 7).
+""", """
 XMO1  o1    sg    so  vss  nfet W=4    L=4    m=2
 XMO2  o2    sr    so  vss  nfet W=4    L=4    m=2
-XMO5  so    nb    vss vss  nfet W=0.5  L=4    m=1
+XMO5  so    nb    vss vss  nfet W=0.75 L=4    m=1
 XMO3  o1    o1    vdd vdd  pfet W=4    L=4    m=2
 XMO4  sv    o1    vdd vdd  pfet W=4    L=4    m=2
 XMO6  o2    o2    vdd vdd  pfet W=4    L=4    m=2
 XMO7  o3    o2    vdd vdd  pfet W=4    L=4    m=2
 XMO8  o3    o3    vss vss  nfet W=4    L=4    m=1
 XMO9  sv    o3    vss vss  nfet W=4    L=4    m=1
-XMCS  vss   sv    vss vss  nfet W=10   L=10   m=6
+XMCS  vss   sv    vss vss  nfet W=10   L=10   m=4
+XMCU  vdd   sv    vdd vdd  pfet W=10   L=10   m=2
 """),
     ("Loop-gain servo: well driver", """
 The degenerated pair turns sv into a current of 0 to 0.3 uA, mirrored into
 Rn from the p-well of M13 and into Rp to the n-well of M10, so neither
 forward bias can pass It times R. The resistor ratio sets the ratio of the
-two biases.
+two biases. RW is a high_po resistor, whose model is linear: the kit's
+xhigh_po model turns negative above about 230 V across each 20 um leg, and
+with RW drawn in xhigh_po the extracted cell had DC solutions with nodes of
+RW at hundreds to thousands of volts, which pulled the pair's nodes outside
+the rails and forward-biased the wells, up to 0.93 and 0.76 V at 679 uA
+(design review T4, and its review of the servo change, R2).
 """, """
 XMW1  wd    sv    wa  vss  nfet W=2    L=2    m=1
 XMW2  vdd   vr    wb  vss  nfet W=2    L=2    m=1
 XMW5  wa    nb    vss vss  nfet W=1.5  L=4    m=1
 XMW6  wb    nb    vss vss  nfet W=1.5  L=4    m=1
-XRW   wa    wb    vss      xhigh L=280
+XRW   wa    wb    vss      high L=2075
 XMW3  wd    wd    vdd vdd  pfet W=16   L=16   m={driver_mirror}
 XMW4  wn    wd    vdd vdd  pfet W=16   L=16   m={driver_mirror}
 XMW7  wq    wd    vdd vdd  pfet W=16   L=16   m={driver_mirror}

@@ -79,7 +79,10 @@ def test_startup_takes_larger_swing(case):
 
 
 def test_startup_quiet_cell():
-    assert ideal("startup.sp", "ideal_tank.spice")["ripple_mv"] == pytest.approx(0, abs=1e-3)
+    figures = ideal("startup.sp", "ideal_tank.spice")
+    assert figures["ripple_mv"] == pytest.approx(0, abs=1e-3)
+    # never outside its band: settled after the first 10 ns
+    assert figures["settle_us"] < 0.1
 
 
 def test_startup_settled_offset_and_drift():
@@ -87,6 +90,8 @@ def test_startup_settled_offset_and_drift():
     assert figures["settled_offset_mv"] == pytest.approx(3, rel=1e-3)
     assert figures["well_drift_mv"] == pytest.approx(4, rel=1e-3)
     assert figures["ripple_mv"] == pytest.approx(0, abs=1e-3)
+    # wp rises linearly by 4 mV from 120 to 150 us: 2 mV from its end at 135 us
+    assert figures["settle_us"] == pytest.approx(135, rel=1e-3)
 
 
 def test_op_quiescent_current_and_return_node():

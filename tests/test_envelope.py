@@ -4,8 +4,8 @@
 
 import pytest
 
-from conftest import ENVELOPE
-
+import simulate
+from conftest import DESIGN, ENVELOPE, ROOT
 
 
 @pytest.mark.parametrize("name", ENVELOPE)
@@ -25,3 +25,19 @@ def test_envelope_servo_in_window(design_runs, name):
 @pytest.mark.parametrize("name", ENVELOPE)
 def test_envelope_systematic_offset(design_runs, name):
     assert abs(design_runs[(name, "zin")]["vos_mv"]) <= 5
+
+
+# ------------------------------------------------------------------------------
+# Servo settling at the hot fs point (review of the servo change, R1)
+# ------------------------------------------------------------------------------
+
+# The servo settles within 100 us at the seven locked corners, but at fs,
+# 1.35 V, 85 C the wells need only some 25 mV and the driver's mirrors run
+# on tens of nA: mismatch sample 2 settles in 107 us (schematic). A listed
+# miss of the servo issue.
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="R1: 107 us at fs, 1.35 V, 85 C, sample 2")
+def test_envelope_servo_settles_at_hot_fs():
+    point = dict(ENVELOPE["fs_1v35_85c"], name="fs_1v35_85c")
+    figures = simulate.run(str(ROOT / "benches/startup.sp"), point, DESIGN, seed=2)
+    assert figures["settle_us"] <= 100

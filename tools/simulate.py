@@ -41,9 +41,13 @@ def assemble(deck, corner, netlists, seed=None, models=True):
     return "\n".join(head + text[1:]) + "\n"
 
 
-def run(deck, corner_name, netlists, seed=None, folder=None, timeout=600, models=True):
+def run(deck, corner_name, netlists, seed=None, folder=None, timeout=600, models=True,
+        post=None, init=()):
     """Run a deck at a locked corner, named, or at a point given as a dict of
-    process, vdd and temp, with res and cap where they are not nominal."""
+    process, vdd and temp, with res and cap where they are not nominal. post,
+    where given, reads the files that the deck wrote in its folder and
+    returns more figures, as a bench's post script does in the sign-off; init
+    adds lines to the simulator's start-up file."""
     if isinstance(corner_name, dict):
         corner = corner_name
         missing = {"process", "vdd", "temp"} - set(corner)
@@ -63,7 +67,7 @@ def run(deck, corner_name, netlists, seed=None, folder=None, timeout=600, models
     folder.mkdir(parents=True, exist_ok=True)
     try:
         output = ngspice(folder, assemble(deck, corner, netlists, seed, models),
-                         spice_settings()[0], timeout)
+                         spice_settings()[0] + list(init), timeout)
     except NgspiceError as error:
         raise SimulationError(f"{deck} at {corner_name}: {error}") from error
     figures = {}
@@ -71,6 +75,8 @@ def run(deck, corner_name, netlists, seed=None, folder=None, timeout=600, models
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
+    if post is not None:
+        figures.update(post(folder))
     if not figures:
         raise SimulationError(f"{deck} at {corner_name}: 0 figures (log in {folder})")
     if own_folder:
