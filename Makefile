@@ -8,9 +8,10 @@ NETLISTS := design/coa/coa.spice design/coa/coa_gm.spice
 LAYOUT   := $(wildcard layout/*.tcl)
 
 TABLES   := build/tables/index.json
+ENVELOPE := build/tables/envelope.json
 SIZING   := build/sizing/coa.json
 
-.PHONY: all tables small-table size netlist check-sizing layout lef check-matching rc-study rc-spec picture \
+.PHONY: all tables envelope-tables fault-sweep small-table size netlist check-sizing layout lef check-matching rc-study rc-spec picture \
         test signoff predict figures sizing-figures layout-figures gloop clean python-packages
 
 # ------------------------------------------------------------------------------
@@ -30,6 +31,14 @@ tables: $(TABLES)
 
 $(TABLES): recamp/gmid.py recamp/kit.py signoff/coa.limits.toml | python-packages
 	$(PYTHON) -m recamp tables --out build/tables
+
+# The lvt tables at sf and fs, 85 C, the hot skewed corners of the envelope,
+# which only the sweep of the M10 fault reads (36 ngspice runs, about a
+# minute on three cores)
+envelope-tables: $(ENVELOPE)
+
+$(ENVELOPE): recamp/gmid.py recamp/kit.py | python-packages
+	$(PYTHON) -m recamp tables --envelope --out build/tables
 
 # The small table of the unit tests, committed in tests/cases/gmid
 small-table: | python-packages
@@ -52,6 +61,13 @@ $(NETLISTS) &: $(SIZING)
 # The sizer's check of the loop gain at zero bias, both halves coupled
 check-sizing: $(SIZING)
 	$(PYTHON) -m recamp check --sizing $(SIZING)
+
+# Coupled G at zero bias with M10 at 1.1 to 3 times its fingers, at every
+# locked corner and the hot skewed points of the envelope; with RUN set the
+# table is written to doc/coa_m10_sweep.rst as well
+fault-sweep: $(SIZING) | $(TABLES) $(ENVELOPE)
+	$(PYTHON) -m recamp fault-sweep --sizing $(SIZING) \
+	    $(if $(RUN),--rst doc/coa_m10_sweep.rst --run "$(RUN)")
 
 # The layout writes the GDS of both cells and the LEF of coa into build/;
 # make lef copies the LEF to lef/, where signoff's rebuilt check compares it

@@ -4,8 +4,9 @@
 
 import argparse
 import sys
+from pathlib import Path
 
-from recamp import design, gmid, predict
+from recamp import design, gmid, predict, sweep
 
 
 def main(argv=None):
@@ -15,6 +16,8 @@ def main(argv=None):
     tables.add_argument("--out", default=str(gmid.TABLES))
     tables.add_argument("--jobs", type=int, help="ngspice processes at a time (default: the cores it may use)")
     tables.add_argument("--small", action="store_true", help="the small table of the unit tests")
+    tables.add_argument("--envelope", action="store_true",
+                        help="the lvt tables at the hot skewed corners of the envelope")
     size = commands.add_parser("size", help="size coa from the budgets into build/sizing")
     size.add_argument("--out", default=str(design.SIZING))
     size.add_argument("--tables", default=str(gmid.TABLES))
@@ -28,6 +31,11 @@ def main(argv=None):
     comparison.add_argument("--tables", default=str(gmid.TABLES))
     comparison.add_argument("--jobs", type=int, default=2)
     comparison.add_argument("--run", default="", help="the run named in the report")
+    fault_sweep = commands.add_parser("fault-sweep", help="zero-bias G over the factor of the M10 fault")
+    fault_sweep.add_argument("--sizing", default=str(design.SIZING))
+    fault_sweep.add_argument("--tables", default=str(gmid.TABLES))
+    fault_sweep.add_argument("--rst", help="also write the table here as rst")
+    fault_sweep.add_argument("--run", default="", help="the run named in the rst table")
     tables_report = commands.add_parser("report", help="tables of doc/coa_sizing.rst")
     tables_report.add_argument("--sizing", default=str(design.SIZING))
     tables_report.add_argument("--run", default="", help="the run named in the tables")
@@ -35,7 +43,7 @@ def main(argv=None):
 
     try:
         if arguments.command == "tables":
-            gmid.build(arguments.out, arguments.jobs, arguments.small)
+            gmid.build(arguments.out, arguments.jobs, arguments.small, envelope=arguments.envelope)
         elif arguments.command == "size":
             sizing = design.run_size(arguments.out, arguments.tables)
             print("\n".join(sizing.log))
@@ -65,6 +73,20 @@ def main(argv=None):
         elif arguments.command == "predict":
             predict.run_predict(arguments.sizing, jobs=arguments.jobs, run=arguments.run,
                                 tables_folder=arguments.tables)
+        elif arguments.command == "fault-sweep":
+            base, gains = sweep.run_sweep(arguments.sizing, arguments.tables)
+            print(sweep.text_table(base, gains))
+            top = sweep.highest(gains)
+            listed = ", ".join(f"{factor:.1f} ({sweep.fingers(base, factor)} fingers, G "
+                               f"{sweep.peak(gains[factor])[0]:.3f} at "
+                               f"{sweep.peak(gains[factor])[1]})" for factor in top)
+            print(f"fault-sweep: highest G at factors {listed}")
+            if arguments.rst:
+                if not arguments.run:
+                    print("fault-sweep: --rst needs --run", file=sys.stderr)
+                    return 1
+                Path(arguments.rst).write_text(sweep.rst_table(base, gains, arguments.run))
+                print(f"fault-sweep: wrote {arguments.rst}")
         elif arguments.command == "report":
             predict.run_report(arguments.sizing, run=arguments.run)
     except (gmid.TableError, gmid.GridError, design.DesignError, predict.PredictError) as error:

@@ -324,11 +324,12 @@ BINS = ((7.0, None), (5.0, 6.0))
 
 
 class Tables:
-    """The gm/ID tables of both lvt devices at every locked corner."""
+    """The gm/ID tables of both lvt devices at every locked corner, and at
+    further points whose entry names the table corner they use."""
 
-    def __init__(self, folder=gmid.TABLES):
+    def __init__(self, folder=gmid.TABLES, points=None):
         self.folder = Path(folder)
-        self.corners = corners()
+        self.corners = dict(corners(), **(points or {}))
         self._tables = {}
 
     def __call__(self, model, corner, finger=None):
@@ -341,6 +342,7 @@ class Tables:
                 raise DesignError(f"no table of {name} in the bin of {finger:g} um fingers")
             if width:
                 name = f"{name}_w{width:g}"
+        corner = self.corners.get(corner, {}).get("table", corner)
         key = (name, corner)
         if key not in self._tables:
             self._tables[key] = gmid.load(name, corner, self.folder)

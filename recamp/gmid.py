@@ -134,6 +134,17 @@ SMALL_LENGTHS = (0.5, 1.0)
 SMALL_CORNER = "tt"
 SMALL_COMMAND = "python -m recamp tables --small --out tests/cases/gmid"
 
+# Hot skewed process corners of the envelope, which the locked corners lack.
+# Only the lvt devices of the stage model are swept there, for the sweep of
+# the M10 fault; the supply of a point does not enter a device table.
+ENVELOPE_CORNERS = {
+    "sf_hot": {"name": "sf_hot", "process": "sf", "temp": 85},
+    "fs_hot": {"name": "fs_hot", "process": "fs", "temp": 85},
+}
+ENVELOPE_DEVICES = [key for key in DEVICES if "_01v8_lvt" in key]
+ENVELOPE_INDEX = "envelope.json"
+ENVELOPE_COMMAND = "python -m recamp tables --envelope"
+
 
 # ------------------------------------------------------------------------------
 # Kit mismatch
@@ -296,13 +307,19 @@ def write_table(path, device, corner, lengths, grid, parts, avt, command):
     np.savez_compressed(path, **arrays)
 
 
-def build(out=TABLES, jobs=None, small=False, log=print):
+def build(out=TABLES, jobs=None, small=False, log=print, envelope=False):
     """Sweep every device, length and corner, jobs ngspice processes at a time."""
     out = Path(out)
     table = corners()
+    index_name = "index.json"
     if small:
         grid, plan = SMALL, [(DEVICES[SMALL_DEVICE], SMALL_LENGTHS, table[SMALL_CORNER])]
         command = SMALL_COMMAND
+    elif envelope:
+        grid = FULL
+        plan = [(DEVICES[key], DEVICES[key].lengths, corner)
+                for key in ENVELOPE_DEVICES for corner in ENVELOPE_CORNERS.values()]
+        command, index_name = ENVELOPE_COMMAND, ENVELOPE_INDEX
     else:
         grid = FULL
         plan = [(device, device.lengths, corner)
@@ -332,7 +349,7 @@ def build(out=TABLES, jobs=None, small=False, log=print):
     if runs.exists() and not any(runs.iterdir()):
         runs.rmdir()
     index = {"tables": written, "runs": len(work), "generator": command}
-    (out / "index.json").write_text(json.dumps(index, indent=1) + "\n")
+    (out / index_name).write_text(json.dumps(index, indent=1) + "\n")
     log(f"{len(written)} tables from {len(work)} ngspice runs on {jobs} jobs "
         f"in {time.monotonic() - begin:.0f} s, in {out}")
     return written
