@@ -76,11 +76,12 @@ def main(argv=None):
         elif arguments.command == "fault-sweep":
             base, gains = sweep.run_sweep(arguments.sizing, arguments.tables)
             print(sweep.text_table(base, gains))
-            top = sweep.highest(gains)
+            top = sweep.highest(gains, allowed=lambda factor: sweep.drawable(base, factor))
             listed = ", ".join(f"{factor:.1f} ({sweep.fingers(base, factor)} fingers, G "
                                f"{sweep.peak(gains[factor])[0]:.3f} at "
                                f"{sweep.peak(gains[factor])[1]})" for factor in top)
-            print(f"fault-sweep: highest G at factors {listed}")
+            print("fault-sweep: * an odd count of M10 fingers, which its two wells cannot share")
+            print(f"fault-sweep: highest G of the drawn factors at {listed}")
             if arguments.rst:
                 if not arguments.run:
                     print("fault-sweep: --rst needs --run", file=sys.stderr)

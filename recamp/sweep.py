@@ -34,6 +34,12 @@ def fingers(base, factor):
     return int(round(base * factor))
 
 
+def drawable(base, factor):
+    """M10 is split over two wells of its own, so the layout draws only an
+    even count (recamp/placement.py); an odd count stops make size."""
+    return fingers(base, factor) % 2 == 0
+
+
 # ------------------------------------------------------------------------------
 # Coupled loop gain at zero bias
 # ------------------------------------------------------------------------------
@@ -79,10 +85,11 @@ def peak(row):
     return max(solved)
 
 
-def highest(gains, count=3):
-    """The count factors of highest peak G, highest first; ties go to the
-    smaller factor."""
-    ranked = [(peak(row)[0], factor) for factor, row in gains.items() if peak(row)[0] is not None]
+def highest(gains, count=3, allowed=None):
+    """The count factors of highest peak G, highest first, of those allowed
+    (every factor when None); ties go to the smaller factor."""
+    ranked = [(peak(row)[0], factor) for factor, row in gains.items()
+              if peak(row)[0] is not None and (allowed is None or allowed(factor))]
     ranked.sort(key=lambda item: (-item[0], item[1]))
     return [factor for _, factor in ranked[:count]]
 
@@ -100,7 +107,8 @@ def text_table(base, gains):
                         for gain in row.values())
         top, where = peak(row)
         tail = f"{top:8.3f}  {where}" if top is not None else f"{'none':>8s}"
-        rows.append(f"{factor:6.1f}{fingers(base, factor):5d}{cells}{tail}")
+        mark = " " if drawable(base, factor) else "*"
+        rows.append(f"{factor:6.1f}{fingers(base, factor):4d}{mark}{cells}{tail}")
     return "\n".join(rows)
 
 
@@ -115,7 +123,8 @@ def rst_table(base, gains, run):
     lines += [f"     - {point}" for point in points] + ["     - Peak"]
     for factor, row in gains.items():
         lines.append(f"   * - {factor:.1f}")
-        lines.append(f"     - {fingers(base, factor)}")
+        odd = "" if drawable(base, factor) else " (odd, not drawn)"
+        lines.append(f"     - {fingers(base, factor)}{odd}")
         lines += [f"     - {gain:.3f}" if gain is not None else "     - none"
                   for gain in row.values()]
         top, _ = peak(row)
