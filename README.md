@@ -13,7 +13,7 @@ Two commands set up and run everything on a machine of this project's kind, with
 | `make` | the main job: gm/ID tables, the sizing (build/sizing/coa.json), the netlists in design/coa, the Magic layout of `coa` and `coa_gm` and the LEF of `coa` into build/ |
 | `make test` | the unit tests (pytest) |
 
-`make` and `make test` install the Python packages they use (pytest, scipy, matplotlib) when they are missing; the layout script needs tcllib, which `.ci/run` installs when it is missing. `make tables` alone builds the gm/ID tables, `make size` the sizing, `make netlist` the netlists from it, and `make check-sizing` recomputes the loop gain of the sized stage at zero well bias. `make check-matching` runs the common-centroid check on the built GDS, `make lef` copies the built LEF to lef/ and `make picture` renders doc/coa_layout.png. `make rc-study` extracts the layout with wire resistance and `make rc-spec` runs every specification row on that netlist, a study of some hours that CI does not run (doc/coa_layout.rst, section 5). `make predict` compares the sizer's predictions with ngspice after a sign-off run (design/coa/prediction.md). `.ci/run` runs both commands from a clean clone, checks that the committed netlists equal the generated ones, runs the matching check, signs off and runs the prediction check.
+`make` and `make test` install the Python packages they use (pytest, scipy, matplotlib) when they are missing; the layout script needs tcllib, which `.ci/run` installs when it is missing. `make tables` alone builds the gm/ID tables, `make size` the sizing, `make netlist` the netlists from it, and `make check-sizing` recomputes the loop gain of the sized stage at zero well bias. `make fault-sweep` gives that loop gain with M10 at 1.1 to 3 times its fingers at the locked corners and the hot skewed points of the envelope, whose tables `make envelope-tables` sweeps (doc/coa_sizing.rst, section 5). `make check-matching` runs the common-centroid check on the built GDS, `make lef` copies the built LEF to lef/ and `make picture` renders doc/coa_layout.png. `make rc-study` extracts the layout with wire resistance and `make rc-spec` runs every specification row on that netlist, a study of some hours that CI does not run (doc/coa_layout.rst, section 5). `make predict` compares the sizer's predictions with ngspice after a sign-off run (design/coa/prediction.md). `.ci/run` runs both commands from a clean clone, checks that the committed netlists equal the generated ones, runs the matching check, signs off and runs the prediction check.
 
 ## 2. Sign-off
 
