@@ -323,9 +323,9 @@ signoff/coa.toml plant it, as listed below.
      - not caught: rin at DC 95 ohm at least (ff_hot), open in signoff/pending
    * - m10_oversized_offset
      - spec:offset_systematic
-     - caught: 14.8 to 20.5 mV at every corner against 5 mV
+     - the row fails: 14.8 to 20.5 mV at every corner against 5 mV
 
-The sizer's check was caught in the sign-off runs of commits 7a15136 and
+The sizer's entry was caught in the sign-off runs of commits 7a15136 and
 002a2ed, with "the servo cannot pull G down". The two rows of the extracted
 cell come from the zin bench (``make size netlist layout``, then ``signoff
 sim signoff/coa.toml zin --samples 0 -j 3``, in a scratch clone of commit
