@@ -401,6 +401,12 @@ them up beside the present factor.
      - 35.3 (ff_hot)
      - 17.9 to 25.9
 
+The zin bench alone was run because ``signoff run --only`` takes checks and
+groups, not rows, and the whole specification group on the faulted cell ran
+for over 45 minutes on three cores. It was started at the factor 3.0 only and
+ended in its pattern bench without a report (attempt 1), after its zin runs
+had given the same two figures.
+
 No factor of the sweep takes rin negative at any corner, so rin_positive
 cannot catch the fault within it, and the entry m10_oversized stays open in
 signoff/pending with its least rin. Every factor fails offset_systematic at

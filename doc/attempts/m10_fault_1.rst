@@ -63,3 +63,10 @@ offset_systematic fails. The least real part of Zin is negative at five
 corners, down to -3469 ohm at ff_hot, so zin_passive fails as well, and the
 bench reads 130 uA of supply current at ff_hot against 59 to 70 uA at the
 other corners.
+
+The specification group was started as well, in the same clone (``signoff run
+signoff/coa.toml --only spec -j 3``, 2026-12-21). A termination signal that
+this work did not send ended it after 2747 s, in its pattern bench, so it
+wrote no report. Its seven zin runs without mismatch had finished, and their
+logs give rin_dc_ohm and vos_mv equal to the table above to the digits printed
+there.
