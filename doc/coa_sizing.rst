@@ -327,14 +327,15 @@ signoff/coa.toml plant it, as listed below.
 
 The sizer's entry was caught in the sign-off runs of commits 7a15136 and
 002a2ed, with "the servo cannot pull G down". The two rows of the extracted
-cell come from the zin bench (``make size netlist layout``, then ``signoff
-sim signoff/coa.toml zin --samples 0 -j 3``, in a scratch clone of commit
-69ca557 with the patch applied, 2026-12-21), and agree with the sign-off run
-of commit 7a15136 (95 to 368 ohm, 15 to 21 mV). The offset entry is new. It
-adds one build and seven zin runs to the fault check, which took 45 to 55 s
-and 62 to 84 s on three cores in the runs of section 5.2, so some three
-minutes on two cores. That figure is an estimate: the fault check itself was
-not run.
+cell come from the zin bench (``make size netlist layout``, then ``signoff sim
+signoff/coa.toml zin --samples 0 -j 3``, in a scratch clone of commit 69ca557
+with the patch applied, 2026-12-21), and agree with the sign-off run of commit
+7a15136 (95 to 368 ohm, 15 to 21 mV). The offset entry is new. In the fault
+check (``signoff run signoff/coa.toml --only faults -j 3`` at commit 5c8779b)
+its planted run failed offset_systematic at all seven corners with the same
+14.761 to 20.508 mV, in 206 s on one core. The check's run of the spec check
+on the unpatched copy, on one core, had not ended when this work stopped, so
+the check gave no verdict on the entry.
 
 5.1 Sweep of the factor
 -----------------------
