@@ -40,7 +40,8 @@ terminal voltages and the split holds in and out of saturation. The sensed
 current flows through the pfet diode MS1 (8 fingers of 10/1), whose gate
 voltage the integrator compares with that of MS2 (1 finger) carrying 0.55 uA
 from the bias. The integrator is a symmetrical OTA on a 5 pF MOS capacitor
-(MCS), and its output sv drives a degenerated nfet pair centred on vr. The
+(MCS; split between vss and vdd since the servo issue, section 7), and its
+output sv drives a degenerated nfet pair centred on vr. The
 pair's output current is mirrored into Rn from the p-well of M13 (wn) and into
 Rp from vdd to the n-well of M10 (wp). The resistor ratio sets the ratio of the
 two forward biases, and neither bias can pass the pair's tail current times
@@ -88,11 +89,13 @@ the unit test ``test_servo_budget`` runs in CI.
      - 0.54
      - Equal gate voltages put I2B at about eight times the reference
    * - Integrator
-     - MO1 to MO9, MCS (nfet 6 x 10/10)
+     - MO1 to MO9, MCS (nfet 6 x 10/10; since section 7, MCS 4 and MCU
+       2 fingers)
      - 0.04
      - Output reaches both rails, so the bias can reach zero at any corner
    * - Well driver
-     - MW1 to MW9, RW (2.1 Mohm), Rn, Rp (xhigh_po, L = 160 and 133 um)
+     - MW1 to MW9, RW (2.1 Mohm; high_po since section 7), Rn, Rp (xhigh_po,
+       L = 160 and 133 um)
      - 0.64
      - 0.2 uA of pair tails and the two well currents; mirrors at 16/16 keep
        their share of the offset sigma near 0.2 mV
@@ -383,7 +386,192 @@ inside its range, which is no equilibrium of the servo, and gave rin of 1.89
 kohm; it is not used. A plain Newton start failed on every operating point
 before gmin stepping took over, with twice the iterations of ``noopiter``.
 
-7. CI time
+7. One operating point and the servo's speed
+============================================
+
+The servo issue took up two findings of the review of the sized amplifier
+("Design review of the architecture", review of the sized amplifier): T4, a
+second stable state, and the servo's slow settling, which set the length of
+the startup bench. "Design review", sections 8 to 10, lists the findings and
+the two fresh reviews of the change.
+
+7.1 The second state
+--------------------
+
+The review's case, the extracted cell of commit 0a0e9c5 at ss, 1.35 V, 0 C in
+mismatch sample 1 with the sign-off's simulator start-up, was run again here
+(ngspice by hand on that commit's extracted netlist, 2026-12-21): the op
+bench lands on 679.1 uA with wb, the source of the well driver's MW2, at
+96.78 V, wa at -0.98 V, wd at -0.24 V and a node inside RW at 492 V. The
+pfet diode MW3 then carries a large current, its mirrors drive both wells
+forward by 0.93 and 0.76 V, and the stage latches. A transient started from
+that point holds 679.1 uA for 100 us. The kit's xhigh_po model scales the
+body resistance of each leg by 1 - bp2 + bp2 (1 + (bq2 V Efac)^2)^0.5 with
+bp2 = -0.1228, which falls to zero at about 230 V across a 20 um leg and is
+negative beyond; the layout draws RW as 14 such legs. The same false point,
+the pair at 97 V, had been met at tt, sample 37, in the sign-off run of
+commit fcdde28 (section 6).
+
+Two junction clamps on wa and wb took that case back to its normal state
+(61.5 uA with them added to the same netlist), but the first review of the
+change showed that held ends do not bound the legs (R2), and the sign-off run
+of the clamped design met zin at sf_cold, sample 8, with RW's legs at up to
+-1614 V, wa at 4.3 V and a supply current of -2065 uA. RW is therefore a
+high_po resistor now, 2075 um long, 2.066 Mohm at 27 C against 2.065 Mohm of
+the xhigh_po one (second review), whose model is linear, and the clamps are
+gone. The high_po row of RW makes coa 389.0 um tall and 61,877 um2, against
+57,135 um2 before.
+
+Every operating point of the op and zin benches now writes all its nodes,
+and tools/node_range.py prints how far the farthest lies outside the rails.
+The rows node_range (op, seven corners), node_range_mc (zin, 50 samples at
+tt) and node_range_mc_corners (zin, 20 samples at each extreme corner) hold
+it to 0.1 V, and servo_state_case runs the op bench at the review's point
+and samples. Changing RW changes the mismatch drawn for every later device,
+so sample 1 there is no longer the part that failed (second review, V1); the
+node rows over all 170 zin samples are the test. Rn, Rp, RRA and RRB are
+still xhigh_po; a two-leg case of Rn reaches the same kind of state in the
+model when started near 232 V without noopiter (V2), and no run of the whole
+cell has shown it.
+
+7.2 The loop-broken sweep
+-------------------------
+
+benches/servo_sweep.sp forces sv from 0 to vdd in 11 points, with coa as a
+follower, and takes the integrator's output current at each: where it
+changes sign the servo is at rest. tools/servo_sweep.py prints the number of
+sign changes (crossings), the largest forward bias of either well
+(fb_max_v), the clamp that the pair's two tails set through Rn and Rp, and
+the largest supply current. On ideal cells in tests/cases it reads one and
+two crossings, 0.3 V and 34 uA, the hand values. Each point starts from gmin
+stepping, because plain Newton from the previous point fails on this cell,
+so the sweep follows no branch and would not show a second state of the
+stage at one drive.
+
+The sweep's figures after extraction follow, from ``signoff run
+signoff/coa.toml`` on the design of commit 9f90e2f (2026-12-21, eight cores
+shared with other work); servo_one_state and servo_clamp and their hot and
+ss rows hold them, all met. The supply current at full drive shows what the
+stage would draw if the servo ever drove that far; with one crossing it
+cannot rest there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Crossings
+     - Largest forward bias (V)
+     - Largest supply current (uA)
+   * - tt
+     - 1
+     - 0.268
+     - 155.8
+   * - ss_cold
+     - 1
+     - 0.276
+     - 93.3
+   * - ss_hot
+     - 1
+     - 0.280
+     - 137.4
+   * - ff_cold
+     - 1
+     - 0.250
+     - 174.7
+   * - ff_hot
+     - 1
+     - 0.250
+     - 229.8
+   * - sf_cold
+     - 1
+     - 0.269
+     - 87.5
+   * - fs_cold
+     - 1
+     - 0.250
+     - 124.7
+   * - fs, 1.35 V, 85 C
+     - 1
+     - 0.263
+     - 235.6
+   * - sf, 1.35 V, 85 C
+     - 1
+     - 0.280
+     - 174.5
+   * - ss, 1.35 V, 0 C
+     - 1
+     - 0.286
+     - 132.9
+
+7.3 Settling
+------------
+
+At power-up sv started from ground, while the driver's pair turns on only
+some 0.2 V below vr, so the integrator slewed for 40 to 70 us at 50 nA on
+5 pF before the wells moved. The capacitor is now split, four fingers to vss
+(MCS) and two of a pfet to vdd (MCU), so the supply ramp lifts sv to about a
+third of vdd, just under the pair's range, and MO5 carries 75 nA. The
+startup bench now prints settle_us, the last time that either well bias of
+either copy leaves 2 mV, or the offset 0.5 mV, of its value at 150 us; on
+the cell of known settling in tests/cases it reads 135 us, the hand value.
+The project row startup_settle holds it to 100 us. The bench ends at 170 us
+in place of 320 us, with its windows at 120 to 150 us and 155 to 170 us.
+
+settle_us after extraction, from the same sign-off run, and the time of
+each startup run in it (eight cores shared with other work) follow. The
+sign-off run of commit 0882c62 in CI took 288 s a corner on two cores with
+the 320 us bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle_us (us)
+     - Run time (s)
+   * - tt
+     - 68.3
+     - 142
+   * - ss_cold
+     - 84.4
+     - 138
+   * - ss_hot
+     - 83.0
+     - 142
+   * - ff_cold
+     - 58.0
+     - 143
+   * - ff_hot
+     - 71.6
+     - 142
+   * - sf_cold
+     - 71.6
+     - 134
+   * - fs_cold
+     - 70.3
+     - 161
+
+In the same run ripple_mv, settled_offset_mv and well_drift_mv stay far
+inside their limits of 5, 5 and 2 mV with the shorter bench: at most
+0.0011 mV, 0.91 mV and 0.11 mV. pattern_rin and pattern_offset hold at 283
+to 511 ohm and -0.91 to +0.90 mV.
+
+On the schematic the second reviewer ran settle_us at ten points, before
+(commit 3e44c59) and after: 84 to 145 us before and 55.7 to 89.6 us after,
+the longest at fs, 1.35 V, 85 C. There the wells need only some 25 mV and
+the driver's mirrors run on tens of nA; over mismatch samples 1 to 3 it
+takes 93 to 107 us (schematic, tools/simulate.py), a listed miss
+(``test_envelope_servo_settles_at_hot_fs``, first review R1).
+
+7.4 What stays open
+-------------------
+
+The set point was not resized for four sigma of rin_max and of the least
+real part of Zin (T2): rin_max_mc_corners stays unmet, and the new project
+row zin_passive_mc_corners, which runs the least real part over the same
+samples, fails at fs_cold. The M10 fault is a sweep now; "Current-mode
+amplifier coa, sized", section 5, gives it and its three attempts.
+
+8. CI time
 ==========
 
 .ci/run on a clean clone of commit 16780c1, with an empty HOME and under

@@ -22,8 +22,8 @@ it. The sized design (doc/coa_sizing.rst) changed the reference and the
 return-node buffer's pair to close the offset budget; that change was not put
 to a reviewer. The sized amplifier was reviewed afterwards ("Design review of
 the architecture", review of the sized amplifier, findings T1 to T5); section 8
-gives where T2 and T4 stand, and section 9 the review of the servo change that
-answers T4. A finding whose part is not built yet names the later work and
+gives where T2 and T4 stand, and sections 9 and 10 the two reviews of the
+servo change that answers T4. A finding whose part is not built yet names the later work and
 stays open; its open item stands in signoff/pending.
 
 Figures marked "extracted" come from ``signoff run signoff/coa.toml`` at
@@ -657,3 +657,69 @@ with rin still positive with the servo frozen at the peak (89.6 ohm at ff,
 1.35 V, 0 C, the least). Supply steps of 50 mV now move sv by 0.21 to
 0.26 V/V through the capacitor on vdd, and the wells and the offset by as
 much as before.
+
+10. Review of the design as built
+=================================
+
+The design as built, RW in high_po and no clamps, with the integrator of
+section 9, was put to a second fresh reviewer before layout, given the same
+requirements, the plan and the schematic before and after. It ran the
+schematic at the seven locked corners and at fs and sf, 1.35 V, 85 C and ss,
+1.35 V, 0 C, over some mismatch seeds, with the sign-off's simulator
+start-up, against the schematic of commit 3e44c59 and against the design
+with RW put back in xhigh_po. It did not run the extracted cell, the loop,
+ai, cmrr and pattern benches, or mismatch on the startup bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Disposition
+   * - V1
+     - Changing RW's model changes the mismatch drawn for every later
+       device: at ss, 1.35 V, 0 C, seed 1, a later xhigh_po resistor reads
+       1.1603 or 1.1835 Mohm and an nfet 2431.8 or 2468.7 nA. Sample 1 of
+       the review's case is another part after the change, and comparisons
+       by seed are not paired.
+     - the evidence of the T4 fix
+     - Open as evidence. servo_state_case keeps the review's point and
+       samples as the servo issue asked; the test of the fix is the node
+       rows over the op runs at the seven corners and the 170 zin samples,
+       all within the rails in the sign-off run of the design of commit
+       9f90e2f. The op bench was
+       not run over mismatch at ss, 1.35 V, 0 C beyond samples 1 and 2.
+   * - V2
+     - Two 19.75 um legs of Rn with 0.8 V against vss reach 1.47 mA with the
+       middle node at 9.6e8 V when started near 232 to 300 V without
+       noopiter. The legs of Rn, Rp, RRA and RRB turn negative at 225 to
+       228 V; a state of Rn or Rp would close through the well junction of
+       M13 or M10. Not reproduced in the cell.
+     - same class as T4
+     - Open. Rn, Rp, RRA and RRB stay xhigh_po, held only by the node rows;
+       as high_po they would need some 1,200 to 1,400 um each.
+   * - V3
+     - ngspice leaves out the xhigh_po body's tc1 (-2.47e-3 /K in the kit),
+       most likely because the resistance is an expression of the voltage:
+       xhigh_po L = 280 um reads 2.06504, 2.06504 and 2.06502 Mohm at 0, 27
+       and 85 C, where high_po moves by +4.7% over 0 to 85 C.
+     - the simulated temperature behaviour of Rn, Rp and the reference
+       (about 21% over 0 to 85 C by the kit's tc1)
+     - Open, from before the change. The ceiling of the well bias (the
+       tails times Rn or Rp) and the reference run flat with temperature in
+       simulation.
+
+Checked by the reviewer with no fault shown: one crossing of the loop-broken
+sweep at all ten points and fb_max_v 0.250 to 0.284 V, within 0.3 mV of the
+xhigh_po version; settle_us 55.7 to 89.6 us at the ten points, against 84 to
+145 us at commit 3e44c59 and within 1.9 us of the xhigh_po version; settled
+well biases within 0.1 mV and offsets within 0.01 mV of that version; RW in
+high_po 2.066 Mohm at 27 C against 2.065 Mohm, 1.760 and 2.351 Mohm at the
+low and high resistor corners, and a mismatch sigma of 0.077% against
+0.57%; 72 fF from RW to the substrate, a pole near 2 MHz; the op at ss,
+1.35 V, 0 C and at ss_cold over seeds 1 to 15 with Rn, Rp, RRA and RRB
+written as legs, 60 runs, all normal. The kit comments out its own voltage
+coefficient of high_po as to be verified, so the model's linearity is the
+model's and not shown in silicon.
