@@ -28,7 +28,10 @@ deck and in Magic's full rules, LVS matches ``coa`` (135 devices) and
 ``coa_gm`` (25), the LEF passes the lef and rebuilt checks, and every row of
 the specification that the row layout met is met; section 6 gives the
 figures. rin_max_mc_corners, vr_rout_1meg and vr_rout_10meg stay open, as
-before, and the area of 57,135 um2 misses its aim of 35,000 um2. The three
+before, and the area of 57,135 um2 misses its aim of 35,000 um2 (61,877 um2
+since RW became a 2075 um high_po resistor in a row of its own at commit
+9f90e2f, which the picture shows; "Current-mode amplifier coa with the
+loop-gain servo", section 7.1). The three
 layout faults are caught. With wire resistance (section 5) three rows over
 the mismatch samples fail, rin_positive_mc, rin_positive_mc_corners and
 rin_max_mc, and the sign-off would outlast the CI's hour three times over, so

@@ -199,9 +199,14 @@ servo at either clamp fails. Two benches are new and one was extended.
      - Prints
    * - startup
      - two copies with 200 fF and 2 pF at in, 2 us supply ramp with the wells
-       starting at zero bias, 2 uA steps at 40 and 300 us
-     - ripple_mv (270 to 300 us), settled_offset_mv (300 us),
-       well_drift_mv (270 to 300 us)
+       starting at zero bias, 2 uA steps at 40 and 150 us (300 us before
+       the servo issue, section 7)
+     - ripple_mv (120 to 150 us), settled_offset_mv (150 us),
+       well_drift_mv (120 to 150 us), settle_us
+   * - servo_sweep
+     - a follower with sv forced from 0 to vdd in 11 points, the servo loop
+       broken (section 7.2)
+     - crossings, fb_max_v, iq_max_ua
    * - pattern
      - a follower with 2 pF at in under 50 read pulses of 12 uA (1 us every
        2 us), and a zin copy whose integrator node is held for AC at the
@@ -450,8 +455,9 @@ stage at one drive.
 
 The sweep's figures after extraction follow, from ``signoff run
 signoff/coa.toml`` on the design of commit 9f90e2f (2026-12-21, eight cores
-shared with other work); servo_one_state and servo_clamp and their hot and
-ss rows hold them, all met. The supply current at full drive shows what the
+shared with other work); the CI run of commit acd93fa gave the same figures,
+and those of settle_us below. servo_one_state and servo_clamp and their hot
+and ss rows hold them, all met. The supply current at full drive shows what the
 stage would draw if the servo ever drove that far; with one crossing it
 cannot rest there.
 
@@ -518,9 +524,10 @@ The project row startup_settle holds it to 100 us. The bench ends at 170 us
 in place of 320 us, with its windows at 120 to 150 us and 155 to 170 us.
 
 settle_us after extraction, from the same sign-off run, and the time of
-each startup run in it (eight cores shared with other work) follow. The
-sign-off run of commit 0882c62 in CI took 288 s a corner on two cores with
-the 320 us bench.
+each startup run in it (eight cores shared with other work) follow. On two
+cores, in the CI run of commit acd93fa (section 8), a startup run took 98 to
+140 s, against 288 s a corner with the 320 us bench in the CI run of commit
+0882c62.
 
 .. list-table::
    :header-rows: 1
@@ -568,14 +575,39 @@ takes 93 to 107 us (schematic, tools/simulate.py), a listed miss
 The set point was not resized for four sigma of rin_max and of the least
 real part of Zin (T2): rin_max_mc_corners stays unmet, and the new project
 row zin_passive_mc_corners, which runs the least real part over the same
-samples, fails at fs_cold. The M10 fault is a sweep now; "Current-mode
-amplifier coa, sized", section 5, gives it and its three attempts.
+samples, fails at fs_cold. A first look on the schematic (the zin bench by
+``tools/simulate.py``, seeds 1 to 8 at sf_cold, ss_cold and fs_cold, the
+design of commit acd93fa against a scratch copy with the nfet mirrors M12 to
+M14 at L = 0.5 um, sized again; 2026-12-21) puts the largest rin_max at 1059
+against 1151 ohm at sf_cold and 988 against 1074 ohm at ss_cold, but leaves
+the least real part at fs_cold at -108 against -107 ohm (sample 2; samples
+1, 2 and 4 of 8 are negative in both). So the
+nfet mirrors' pole buys some 8% of rin_max, and the negative real part at
+fs_cold comes from elsewhere; fs_cold is also the corner of the highest
+return-node impedance at 1 MHz (vr_rout_1meg), which raises the loop gain
+there (finding F1), but that was not tested. The M10 fault is a sweep now;
+"Current-mode amplifier coa, sized", section 5, gives it and its three
+attempts.
 
 8. CI time
 ==========
 
-.ci/run on a clean clone of commit 16780c1, with an empty HOME and under
-``taskset -c 0,1`` on 2026-12-20, ended green with SIGNOFF OPEN in 2540 s:
-install 3 s, build 8 s, unit tests 236 s and sign-off 2293 s, of which the
-specification benches took 2291 s. The first cut took 575 s in all. The 60
-minute limit leaves 18 minutes.
+.ci/run on a clean clone of commit acd93fa, the design of section 7, with an
+empty HOME and under ``taskset -c 0,1`` on 2026-12-21, ended green (exit 0)
+with SIGNOFF OPEN on pending rows only in 3018 s: install 3 s, tables 154 s,
+build 42 s, sizing check 6 s, matching 2 s, unit tests 117 s (423 passed,
+2 listed misses), sign-off 2522 s, of which the specification took 2107 s and
+the faults 414 s, and the prediction check 172 s. The 60 minute limit leaves
+about 10 minutes. During its first twenty minutes 54 short schematic runs of
+a study, the layout picture and the duplicate scan used other cores for some
+three minutes in all; the rest of the run had the machine to itself. The runs of the specification took these
+run-seconds (from each run folder's file times): zin 1591 in 177 runs,
+startup 747 in 7 (98 to 140 s a corner, against 288 s a corner with the
+320 us bench in the CI run of commit 0882c62), pattern 732, servo_sweep 528
+in 10 (31 to 65 s), loop 255, ai 104, op 100 in 9 and cmrr 5.
+
+The CI run of commit 0882c62, with the layout of the layout issue and the
+320 us startup bench, took 4152 s on the same two cores with other work on
+the machine; the CI run of commit 16780c1, with the hand-sized servo, 2540 s
+(install 3 s, build 8 s, unit tests 236 s and sign-off 2293 s). The first
+cut took 575 s in all.

@@ -33,6 +33,6 @@ The folders of the project are listed below.
 | lef/ | the LEF of `coa`, written by Magic (`make layout`, copied by `make lef`) |
 | benches/ | ngspice decks that signoff runs at every corner, the loop-break deck and the sizer's deck of the schematic |
 | signoff/ | sign-off configuration, locked limits, open items |
-| tools/ | the matching check (KLayout Python), the layout picture, the bench runner used by the tests, the loop-break gains (`make gloop`), the figures of the loop-broken servo sweep (the servo_sweep bench's post script), the figure table of the reports |
+| tools/ | the matching check (KLayout Python), the layout picture, the bench runner used by the tests, the loop-break gains (`make gloop`), the post scripts of the servo_sweep bench (the loop-broken servo sweep) and of the op and zin benches (how far any node of an operating point lies outside the rails), the figure table of the reports |
 | tests/ | unit tests, own cases in tests/cases (with the small gm/ID table of `make small-table`), planted faults in tests/faults |
 | doc/ | layout, sizing, servo and first-cut reports, the gm/ID tables, the servo plan note, design review; doc/data holds the first cut's sign-off values for the servo report |

@@ -2,32 +2,32 @@
 
 # Predictions of the sizer against ngspice
 
-Predictions of the sizer for the generated netlist design/coa/coa.spice, each beside ngspice on that netlist at the same corner (python -m recamp predict on the design of commit 7a15136, with the 50 mismatch samples at tt of that commit's sign-off run, 2026-12-20). A cell gives the prediction, the simulation and the miss; a miss past its bound is marked with an asterisk.
+Predictions of the sizer for the generated netlist design/coa/coa.spice, each beside ngspice on that netlist at the same corner (the CI run of commit acd93fa). A cell gives the prediction, the simulation and the miss; a miss past its bound is marked with an asterisk.
 
 | Figure | Unit | Bound | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|---|---|---|
-| G, stage loop gain (100 kHz) |  | 2% | 0.921 / 0.9175 / +0.4% | 0.902 / 0.8934 / +1.0% | 0.9204 / 0.9175 / +0.3% | 0.9217 / 0.9186 / +0.3% | 0.854 / 0.8494 / +0.5% | 0.8978 / 0.8929 / +0.5% | 0.8921 / 0.891 / +0.1% |
-| loop gain at g5 |  | 2% | 0.8836 / 0.8776 / +0.7% | 0.8631 / 0.8502 / +1.5% | 0.8798 / 0.8748 / +0.6% | 0.888 / 0.8832 / +0.5% | 0.819 / 0.8132 / +0.7% | 0.8566 / 0.8452 / +1.3% | 0.8559 / 0.8573 / -0.2% |
-| loop gain at g7 |  | 2% | 0.8755 / 0.8797 / -0.5% | 0.8488 / 0.8524 / -0.4% | 0.8783 / 0.8817 / -0.4% | 0.8721 / 0.877 / -0.6% | 0.7849 / 0.7884 / -0.4% | 0.8459 / 0.8566 / -1.2% | 0.8324 / 0.8388 / -0.8% |
-| sign of 1 - G |  | same | 0.921 / 0.9175 / same | 0.902 / 0.8934 / same | 0.9204 / 0.9175 / same | 0.9217 / 0.9186 / same | 0.854 / 0.8494 / same | 0.8978 / 0.8929 / same | 0.8921 / 0.891 / same |
-| I10/I9 |  | 2% | 1.133 / 1.17 / -3.2% * | 1.228 / 1.257 / -2.3% * | 1.151 / 1.183 / -2.7% * | 1.09 / 1.134 / -3.9% * | 1.009 / 1.057 / -4.6% * | 1.247 / 1.266 / -1.5% | 1.109 / 1.166 / -4.9% * |
-| I13/I12 |  | 2% | 1.282 / 1.216 / +5.5% * | 1.699 / 1.592 / +6.7% * | 1.209 / 1.148 / +5.3% * | 1.202 / 1.146 / +4.9% * | 0.8214 / 0.8012 / +2.5% * | 1.651 / 1.557 / +6.0% * | 1.3 / 1.23 / +5.6% * |
-| gm5/gm6 |  | 2% | 1.024 / 0.9773 / +4.8% * | 0.956 / 0.9026 / +5.9% * | 1.004 / 0.966 / +4.0% * | 1.062 / 1.011 / +5.0% * | 1.124 / 1.087 / +3.4% * | 0.9388 / 0.8896 / +5.5% * | 1.047 / 0.9949 / +5.2% * |
-| gm7/gm8 |  | 2% | 0.8968 / 0.948 / -5.4% * | 0.6724 / 0.7217 / -6.8% * | 0.9519 / 1.003 / -5.1% * | 0.9569 / 1.005 / -4.8% * | 1.423 / 1.436 / -0.9% | 0.6909 / 0.7413 / -6.8% * | 0.8839 / 0.9288 / -4.8% * |
-| rin at 1 Hz, two-node model | ohm | 50% | 298.6 / 344 / -13.2% | 455.2 / 562.4 / -19.0% | 326.8 / 374 / -12.6% | 262.8 / 294.7 / -10.8% | 428.9 / 448.2 / -4.3% | 466.1 / 550.8 / -15.4% | 393.5 / 424.5 / -7.3% |
-| rin at 1 Hz, equations (2) to (4) | ohm | 50% | 387 / 344 / +12.5% | 561.6 / 562.4 / -0.1% | 423.8 / 374 / +13.3% | 341.2 / 294.7 / +15.8% | 582.6 / 448.2 / +30.0% | 585.2 / 550.8 / +6.2% | 499.7 / 424.5 / +17.7% |
-| largest magnitude of Zin to 1 MHz | ohm | 50% | 357 / 448 / -20.3% | 540.6 / 666.3 / -18.9% | 403.4 / 530.9 / -24.0% | 303 / 341.4 / -11.2% | 443.8 / 497.6 / -10.8% | 548.3 / 783.1 / -30.0% | 430 / 493.9 / -12.9% |
-| quiescent current | uA | 10% | 66.38 / 62.33 / +6.5% | 61.04 / 55.25 / +10.5% * | 67.17 / 62.11 / +8.1% | 67.78 / 64.99 / +4.3% | 75.63 / 73.53 / +2.9% | 60.76 / 55.44 / +9.6% | 67.14 / 62.84 / +6.8% |
-| forward bias of wp | V | 0.03 V | 0.1497 / 0.1529 / -0.0032 | 0.2004 / 0.2015 / -0.00103 | 0.1559 / 0.1564 / -0.000456 | 0.1267 / 0.1321 / -0.00534 | 0.05706 / 0.05978 / -0.00272 | 0.1986 / 0.2007 / -0.0021 | 0.142 / 0.1452 / -0.00322 |
-| forward bias of wn | V | 0.03 V | 0.1574 / 0.1451 / +0.0123 | 0.2107 / 0.194 / +0.0167 | 0.1639 / 0.1505 / +0.0134 | 0.1332 / 0.1231 / +0.0101 | 0.05999 / 0.05536 / +0.00463 | 0.2088 / 0.1921 / +0.0167 | 0.1493 / 0.1386 / +0.0107 |
-| systematic offset | mV | 1 mV | -1.341 / -0.1429 / -1.2 * | -1.539 / -0.8408 / -0.699 | -0.4191 / 0.7566 / -1.18 * | -1.83 / -0.5104 / -1.32 * | -2.315 / -0.4059 / -1.91 * | -1.305 / -0.5633 / -0.742 | -1.827 / -0.7943 / -1.03 * |
-| current gain, equation (11) | dB | 3 dB | 68.44 / 67.74 / +0.7 | 70.24 / 69.37 / +0.872 | 68.19 / 64.9 / +3.28 * | 67.82 / 67 / +0.829 | 64.82 / 61.47 / +3.35 * | 69.81 / 67.85 / +1.96 | 68.84 / 68.48 / +0.357 |
-| gain-bandwidth, equation (12) | MHz | 30% | 2.998 / 1.716 / +74.7% * | 2.677 / 1.333 / +100.8% * | 2.5 / 1.509 / +65.7% * | 3.5 / 1.976 / +77.1% * | 3.15 / 1.877 / +67.8% * | 2.983 / 1.344 / +121.9% * | 3.146 / 1.996 / +57.6% * |
-| phase margin | deg | 10 deg | 79.07 / 74.53 / +4.55 | 79.07 / 81.17 / -2.1 | 79.98 / 80.41 / -0.437 | 78.28 / 70.43 / +7.85 | 79.33 / 73.67 / +5.66 | 77.78 / 74.16 / +3.62 | 78.96 / 83.37 / -4.41 |
+| G, stage loop gain (100 kHz) |  | 2% | 0.921 / 0.9179 / +0.3% | 0.902 / 0.8939 / +0.9% | 0.9204 / 0.9179 / +0.3% | 0.9217 / 0.9188 / +0.3% | 0.854 / 0.8498 / +0.5% | 0.8978 / 0.8934 / +0.5% | 0.8921 / 0.8912 / +0.1% |
+| loop gain at g5 |  | 2% | 0.8836 / 0.8777 / +0.7% | 0.8631 / 0.8505 / +1.5% | 0.8798 / 0.875 / +0.6% | 0.888 / 0.8833 / +0.5% | 0.819 / 0.8135 / +0.7% | 0.8566 / 0.8456 / +1.3% | 0.8559 / 0.8573 / -0.2% |
+| loop gain at g7 |  | 2% | 0.8755 / 0.8811 / -0.6% | 0.8488 / 0.8543 / -0.6% | 0.8783 / 0.8827 / -0.5% | 0.8721 / 0.8785 / -0.7% | 0.7849 / 0.7896 / -0.6% | 0.8459 / 0.8588 / -1.5% | 0.8324 / 0.8402 / -0.9% |
+| sign of 1 - G |  | same | 0.921 / 0.9179 / same | 0.902 / 0.8939 / same | 0.9204 / 0.9179 / same | 0.9217 / 0.9188 / same | 0.854 / 0.8498 / same | 0.8978 / 0.8934 / same | 0.8921 / 0.8912 / same |
+| I10/I9 |  | 2% | 1.133 / 1.171 / -3.3% * | 1.228 / 1.257 / -2.3% * | 1.151 / 1.184 / -2.7% * | 1.09 / 1.134 / -3.9% * | 1.009 / 1.058 / -4.6% * | 1.247 / 1.267 / -1.6% | 1.109 / 1.167 / -4.9% * |
+| I13/I12 |  | 2% | 1.282 / 1.217 / +5.4% * | 1.699 / 1.593 / +6.6% * | 1.209 / 1.149 / +5.2% * | 1.202 / 1.147 / +4.9% * | 0.8214 / 0.8024 / +2.4% * | 1.651 / 1.558 / +6.0% * | 1.3 / 1.231 / +5.5% * |
+| gm5/gm6 |  | 2% | 1.024 / 0.9773 / +4.8% * | 0.956 / 0.9026 / +5.9% * | 1.004 / 0.9659 / +4.0% * | 1.062 / 1.011 / +5.0% * | 1.124 / 1.087 / +3.4% * | 0.9388 / 0.8896 / +5.5% * | 1.047 / 0.9949 / +5.2% * |
+| gm7/gm8 |  | 2% | 0.8968 / 0.9476 / -5.4% * | 0.6724 / 0.7213 / -6.8% * | 0.9519 / 1.002 / -5.0% * | 0.9569 / 1.005 / -4.8% * | 1.423 / 1.435 / -0.8% | 0.6909 / 0.7411 / -6.8% * | 0.8839 / 0.9283 / -4.8% * |
+| rin at 1 Hz, two-node model | ohm | 50% | 298.6 / 341.7 / -12.6% | 455.2 / 557.4 / -18.3% | 326.8 / 371 / -11.9% | 262.8 / 293.1 / -10.3% | 428.9 / 444.7 / -3.5% | 466.1 / 547.7 / -14.9% | 393.5 / 421.9 / -6.7% |
+| rin at 1 Hz, equations (2) to (4) | ohm | 50% | 387 / 341.7 / +13.3% | 561.6 / 557.4 / +0.8% | 423.8 / 371 / +14.2% | 341.2 / 293.1 / +16.4% | 582.6 / 444.7 / +31.0% | 585.2 / 547.7 / +6.8% | 499.7 / 421.9 / +18.4% |
+| largest magnitude of Zin to 1 MHz | ohm | 50% | 357 / 443.7 / -19.5% | 540.6 / 657.2 / -17.7% | 403.4 / 524.4 / -23.1% | 303 / 338.5 / -10.5% | 443.8 / 494 / -10.2% | 548.3 / 777.3 / -29.5% | 430 / 491.2 / -12.5% |
+| quiescent current | uA | 10% | 66.38 / 62.43 / +6.3% | 61.04 / 55.35 / +10.3% * | 67.17 / 62.23 / +7.9% | 67.78 / 65.09 / +4.1% | 75.63 / 73.69 / +2.6% | 60.76 / 55.53 / +9.4% | 67.14 / 62.94 / +6.7% |
+| forward bias of wp | V | 0.03 V | 0.1497 / 0.1532 / -0.00345 | 0.2004 / 0.2018 / -0.00134 | 0.1559 / 0.1567 / -0.000793 | 0.1267 / 0.1322 / -0.00553 | 0.05706 / 0.06025 / -0.00318 | 0.1986 / 0.2009 / -0.00232 | 0.142 / 0.1455 / -0.00348 |
+| forward bias of wn | V | 0.03 V | 0.1574 / 0.1453 / +0.0121 | 0.2107 / 0.1943 / +0.0164 | 0.1639 / 0.1508 / +0.0131 | 0.1332 / 0.1232 / +0.00997 | 0.05999 / 0.05578 / +0.0042 | 0.2088 / 0.1923 / +0.0165 | 0.1493 / 0.1388 / +0.0105 |
+| systematic offset | mV | 1 mV | -1.341 / -0.1446 / -1.2 * | -1.539 / -0.8442 / -0.695 | -0.4191 / 0.7558 / -1.17 * | -1.83 / -0.5116 / -1.32 * | -2.315 / -0.4022 / -1.91 * | -1.305 / -0.5649 / -0.74 | -1.827 / -0.7971 / -1.03 * |
+| current gain, equation (11) | dB | 3 dB | 68.44 / 67.71 / +0.731 | 70.24 / 69.33 / +0.913 | 68.19 / 64.87 / +3.32 * | 67.82 / 66.97 / +0.855 | 64.82 / 61.43 / +3.39 * | 69.81 / 67.82 / +1.99 | 68.84 / 68.45 / +0.387 |
+| gain-bandwidth, equation (12) | MHz | 30% | 2.998 / 1.715 / +74.8% * | 2.677 / 1.332 / +101.0% * | 2.5 / 1.508 / +65.7% * | 3.5 / 1.976 / +77.2% * | 3.15 / 1.875 / +68.0% * | 2.983 / 1.344 / +122.0% * | 3.146 / 1.995 / +57.7% * |
+| phase margin | deg | 10 deg | 79.07 / 74.57 / +4.5 | 79.07 / 81.23 / -2.16 | 79.98 / 80.46 / -0.486 | 78.28 / 70.47 / +7.81 | 79.33 / 73.72 / +5.61 | 77.78 / 74.21 / +3.57 | 78.96 / 83.42 / -4.46 |
 | CMRR, equations (6) and (8) | dB | 6 dB | 45.84 / 49.96 / -4.12 | 46.49 / 45.1 / +1.39 | 45.34 / 50.06 / -4.72 | 45.84 / 50.84 / -5 | 44.02 / 53.59 / -9.57 * | 46.25 / 42.83 / +3.42 | 46.11 / 50.61 / -4.5 |
 | output resistance, equation (10) | Mohm | 50% | 3.556 / 3.383 / +5.1% | 3.83 / 3.017 / +26.9% | 3.625 / 3.815 / -5.0% | 3.413 / 3.217 / +6.1% | 3.115 / 3.906 / -20.2% | 3.744 / 2.921 / +28.2% | 3.471 / 3.045 / +14.0% |
 
-The offset sigma is predicted from the sensitivity of the stage model's offset to the threshold of each device and the kit's A_VT, with the return-node buffer's pair added one to one. It is compared at tt with the sample sigma of 50 mismatch runs of the zin bench in the sign-off run on the extracted netlist: 1.056 mV predicted, 0.989 mV sampled, a miss of +6.8% against 25%.
+The offset sigma is predicted from the sensitivity of the stage model's offset to the threshold of each device and the kit's A_VT, with the return-node buffer's pair added one to one. It is compared at tt with the sample sigma of 50 mismatch runs of the zin bench in the sign-off run on the extracted netlist: 1.056 mV predicted, 1.166 mV sampled, a miss of -9.4% against 25%.
 
 ## Largest miss of each figure
 
@@ -35,71 +35,71 @@ The corner of the largest miss of each figure is listed below.
 
 | Figure | Corner | Predicted | Simulated | Miss |
 |---|---|---|---|---|
-| G, stage loop gain (100 kHz) | ss_cold | 0.902 | 0.8934 | +1.0% |
-| loop gain at g5 | ss_cold | 0.8631 | 0.8502 | +1.5% |
-| loop gain at g7 | sf_cold | 0.8459 | 0.8566 | -1.2% |
-| sign of 1 - G | tt | 0.921 | 0.9175 | same |
-| I10/I9 | fs_cold | 1.109 | 1.166 | -4.9% |
-| I13/I12 | ss_cold | 1.699 | 1.592 | +6.7% |
+| G, stage loop gain (100 kHz) | ss_cold | 0.902 | 0.8939 | +0.9% |
+| loop gain at g5 | ss_cold | 0.8631 | 0.8505 | +1.5% |
+| loop gain at g7 | sf_cold | 0.8459 | 0.8588 | -1.5% |
+| sign of 1 - G | tt | 0.921 | 0.9179 | same |
+| I10/I9 | fs_cold | 1.109 | 1.167 | -4.9% |
+| I13/I12 | ss_cold | 1.699 | 1.593 | +6.6% |
 | gm5/gm6 | ss_cold | 0.956 | 0.9026 | +5.9% |
-| gm7/gm8 | ss_cold | 0.6724 | 0.7217 | -6.8% |
-| rin at 1 Hz, two-node model | ss_cold | 455.2 | 562.4 | -19.0% |
-| rin at 1 Hz, equations (2) to (4) | ff_hot | 582.6 | 448.2 | +30.0% |
-| largest magnitude of Zin to 1 MHz | sf_cold | 548.3 | 783.1 | -30.0% |
-| quiescent current | ss_cold | 61.04 | 55.25 | +10.5% |
-| forward bias of wp | ff_cold | 0.1267 | 0.1321 | -0.00534 |
-| forward bias of wn | ss_cold | 0.2107 | 0.194 | +0.0167 |
-| systematic offset | ff_hot | -2.315 | -0.4059 | -1.91 |
-| current gain, equation (11) | ff_hot | 64.82 | 61.47 | +3.35 |
-| gain-bandwidth, equation (12) | sf_cold | 2.983 | 1.344 | +121.9% |
-| phase margin | ff_cold | 78.28 | 70.43 | +7.85 |
+| gm7/gm8 | ss_cold | 0.6724 | 0.7213 | -6.8% |
+| rin at 1 Hz, two-node model | ss_cold | 455.2 | 557.4 | -18.3% |
+| rin at 1 Hz, equations (2) to (4) | ff_hot | 582.6 | 444.7 | +31.0% |
+| largest magnitude of Zin to 1 MHz | sf_cold | 548.3 | 777.3 | -29.5% |
+| quiescent current | ss_cold | 61.04 | 55.35 | +10.3% |
+| forward bias of wp | ff_cold | 0.1267 | 0.1322 | -0.00553 |
+| forward bias of wn | sf_cold | 0.2088 | 0.1923 | +0.0165 |
+| systematic offset | ff_hot | -2.315 | -0.4022 | -1.91 |
+| current gain, equation (11) | ff_hot | 64.82 | 61.43 | +3.39 |
+| gain-bandwidth, equation (12) | sf_cold | 2.983 | 1.344 | +122.0% |
+| phase margin | ff_cold | 78.28 | 70.47 | +7.81 |
 | CMRR, equations (6) and (8) | ff_hot | 44.02 | 53.59 | -9.57 |
 | output resistance, equation (10) | sf_cold | 3.744 | 2.921 | +28.2% |
 
 ## Misses
 
-- I10/I9 at tt: 1.133 predicted, 1.17 simulated (-3.2%)
-- I13/I12 at tt: 1.282 predicted, 1.216 simulated (+5.5%)
+- I10/I9 at tt: 1.133 predicted, 1.171 simulated (-3.3%)
+- I13/I12 at tt: 1.282 predicted, 1.217 simulated (+5.4%)
 - gm5/gm6 at tt: 1.024 predicted, 0.9773 simulated (+4.8%)
-- gm7/gm8 at tt: 0.8968 predicted, 0.948 simulated (-5.4%)
-- systematic offset at tt: -1.341 predicted, -0.1429 simulated (-1.2)
-- gain-bandwidth, equation (12) at tt: 2.998 predicted, 1.716 simulated (+74.7%)
+- gm7/gm8 at tt: 0.8968 predicted, 0.9476 simulated (-5.4%)
+- systematic offset at tt: -1.341 predicted, -0.1446 simulated (-1.2)
+- gain-bandwidth, equation (12) at tt: 2.998 predicted, 1.715 simulated (+74.8%)
 - I10/I9 at ss_cold: 1.228 predicted, 1.257 simulated (-2.3%)
-- I13/I12 at ss_cold: 1.699 predicted, 1.592 simulated (+6.7%)
+- I13/I12 at ss_cold: 1.699 predicted, 1.593 simulated (+6.6%)
 - gm5/gm6 at ss_cold: 0.956 predicted, 0.9026 simulated (+5.9%)
-- gm7/gm8 at ss_cold: 0.6724 predicted, 0.7217 simulated (-6.8%)
-- quiescent current at ss_cold: 61.04 predicted, 55.25 simulated (+10.5%)
-- gain-bandwidth, equation (12) at ss_cold: 2.677 predicted, 1.333 simulated (+100.8%)
-- I10/I9 at ss_hot: 1.151 predicted, 1.183 simulated (-2.7%)
-- I13/I12 at ss_hot: 1.209 predicted, 1.148 simulated (+5.3%)
-- gm5/gm6 at ss_hot: 1.004 predicted, 0.966 simulated (+4.0%)
-- gm7/gm8 at ss_hot: 0.9519 predicted, 1.003 simulated (-5.1%)
-- systematic offset at ss_hot: -0.4191 predicted, 0.7566 simulated (-1.18)
-- current gain, equation (11) at ss_hot: 68.19 predicted, 64.9 simulated (+3.28)
-- gain-bandwidth, equation (12) at ss_hot: 2.5 predicted, 1.509 simulated (+65.7%)
+- gm7/gm8 at ss_cold: 0.6724 predicted, 0.7213 simulated (-6.8%)
+- quiescent current at ss_cold: 61.04 predicted, 55.35 simulated (+10.3%)
+- gain-bandwidth, equation (12) at ss_cold: 2.677 predicted, 1.332 simulated (+101.0%)
+- I10/I9 at ss_hot: 1.151 predicted, 1.184 simulated (-2.7%)
+- I13/I12 at ss_hot: 1.209 predicted, 1.149 simulated (+5.2%)
+- gm5/gm6 at ss_hot: 1.004 predicted, 0.9659 simulated (+4.0%)
+- gm7/gm8 at ss_hot: 0.9519 predicted, 1.002 simulated (-5.0%)
+- systematic offset at ss_hot: -0.4191 predicted, 0.7558 simulated (-1.17)
+- current gain, equation (11) at ss_hot: 68.19 predicted, 64.87 simulated (+3.32)
+- gain-bandwidth, equation (12) at ss_hot: 2.5 predicted, 1.508 simulated (+65.7%)
 - I10/I9 at ff_cold: 1.09 predicted, 1.134 simulated (-3.9%)
-- I13/I12 at ff_cold: 1.202 predicted, 1.146 simulated (+4.9%)
+- I13/I12 at ff_cold: 1.202 predicted, 1.147 simulated (+4.9%)
 - gm5/gm6 at ff_cold: 1.062 predicted, 1.011 simulated (+5.0%)
 - gm7/gm8 at ff_cold: 0.9569 predicted, 1.005 simulated (-4.8%)
-- systematic offset at ff_cold: -1.83 predicted, -0.5104 simulated (-1.32)
-- gain-bandwidth, equation (12) at ff_cold: 3.5 predicted, 1.976 simulated (+77.1%)
-- I10/I9 at ff_hot: 1.009 predicted, 1.057 simulated (-4.6%)
-- I13/I12 at ff_hot: 0.8214 predicted, 0.8012 simulated (+2.5%)
+- systematic offset at ff_cold: -1.83 predicted, -0.5116 simulated (-1.32)
+- gain-bandwidth, equation (12) at ff_cold: 3.5 predicted, 1.976 simulated (+77.2%)
+- I10/I9 at ff_hot: 1.009 predicted, 1.058 simulated (-4.6%)
+- I13/I12 at ff_hot: 0.8214 predicted, 0.8024 simulated (+2.4%)
 - gm5/gm6 at ff_hot: 1.124 predicted, 1.087 simulated (+3.4%)
-- systematic offset at ff_hot: -2.315 predicted, -0.4059 simulated (-1.91)
-- current gain, equation (11) at ff_hot: 64.82 predicted, 61.47 simulated (+3.35)
-- gain-bandwidth, equation (12) at ff_hot: 3.15 predicted, 1.877 simulated (+67.8%)
+- systematic offset at ff_hot: -2.315 predicted, -0.4022 simulated (-1.91)
+- current gain, equation (11) at ff_hot: 64.82 predicted, 61.43 simulated (+3.39)
+- gain-bandwidth, equation (12) at ff_hot: 3.15 predicted, 1.875 simulated (+68.0%)
 - CMRR, equations (6) and (8) at ff_hot: 44.02 predicted, 53.59 simulated (-9.57)
-- I13/I12 at sf_cold: 1.651 predicted, 1.557 simulated (+6.0%)
+- I13/I12 at sf_cold: 1.651 predicted, 1.558 simulated (+6.0%)
 - gm5/gm6 at sf_cold: 0.9388 predicted, 0.8896 simulated (+5.5%)
-- gm7/gm8 at sf_cold: 0.6909 predicted, 0.7413 simulated (-6.8%)
-- gain-bandwidth, equation (12) at sf_cold: 2.983 predicted, 1.344 simulated (+121.9%)
-- I10/I9 at fs_cold: 1.109 predicted, 1.166 simulated (-4.9%)
-- I13/I12 at fs_cold: 1.3 predicted, 1.23 simulated (+5.6%)
+- gm7/gm8 at sf_cold: 0.6909 predicted, 0.7411 simulated (-6.8%)
+- gain-bandwidth, equation (12) at sf_cold: 2.983 predicted, 1.344 simulated (+122.0%)
+- I10/I9 at fs_cold: 1.109 predicted, 1.167 simulated (-4.9%)
+- I13/I12 at fs_cold: 1.3 predicted, 1.231 simulated (+5.5%)
 - gm5/gm6 at fs_cold: 1.047 predicted, 0.9949 simulated (+5.2%)
-- gm7/gm8 at fs_cold: 0.8839 predicted, 0.9288 simulated (-4.8%)
-- systematic offset at fs_cold: -1.827 predicted, -0.7943 simulated (-1.03)
-- gain-bandwidth, equation (12) at fs_cold: 3.146 predicted, 1.996 simulated (+57.6%)
+- gm7/gm8 at fs_cold: 0.8839 predicted, 0.9283 simulated (-4.8%)
+- systematic offset at fs_cold: -1.827 predicted, -0.7971 simulated (-1.03)
+- gain-bandwidth, equation (12) at fs_cold: 3.146 predicted, 1.995 simulated (+57.7%)
 
 ## Bounds
 
