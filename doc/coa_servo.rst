@@ -431,10 +431,14 @@ Every operating point of the op and zin benches now writes all its nodes,
 and tools/node_range.py prints how far the farthest lies outside the rails.
 The rows node_range (op, seven corners), node_range_mc (zin, 50 samples at
 tt) and node_range_mc_corners (zin, 20 samples at each extreme corner) hold
-it to 0.1 V, and servo_state_case runs the op bench at the review's point
-and samples. Changing RW changes the mismatch drawn for every later device,
-so sample 1 there is no longer the part that failed (second review, V1); the
-node rows over all 170 zin samples are the test. Rn, Rp, RRA and RRB are
+it to 0.1 V. At the review's point, ss, 1.35 V, 0 C, servo_state_case and
+node_range_case run the op bench over 20 samples from sample 1. Changing RW
+changes the mismatch drawn for every later device, so sample 1 there is no
+longer the part that failed (second review, V1); the node rows over all
+samples are the test. The 20 samples at the review's point drew 52.6 to
+61.6 uA with every node within the rails (``signoff sim signoff/coa.toml op
+--corner ss_cold --samples 20 --at vdd=1.35`` on the design of commit
+022216c, 2026-12-21). Rn, Rp, RRA and RRB are
 still xhigh_po; a two-leg case of Rn reaches the same kind of state in the
 model when started near 232 V without noopiter (V2), and no run of the whole
 cell has shown it.

@@ -569,8 +569,9 @@ stand after the servo change of section 9 follows.
        found zin at sf_cold, sample 8, with RW's legs at up to -1614 V and
        -2065 uA. RW is now a high_po resistor of the same value, whose model
        is linear, and the clamps are gone.
-     - Project rows servo_state_case (the case on the extracted cell with
-       the sign-off's start-up), node_range, node_range_mc and
+     - Project rows servo_state_case and node_range_case (the case's point
+       on the extracted cell with the sign-off's start-up, 20 samples from
+       sample 1), node_range, node_range_mc and
        node_range_mc_corners (no node of any op or zin operating point more
        than 0.1 V outside the rails, which caught sample 8), servo_one_state
        and servo_clamp with their hot and ss points (loop-broken sweep, one
@@ -685,12 +686,13 @@ ai, cmrr and pattern benches, or mismatch on the startup bench.
        the review's case is another part after the change, and comparisons
        by seed are not paired.
      - the evidence of the T4 fix
-     - Open as evidence. servo_state_case keeps the review's point and
-       samples as the servo issue asked; the test of the fix is the node
-       rows over the op runs at the seven corners and the 170 zin samples,
-       all within the rails in the sign-off run of the design of commit
-       9f90e2f. The op bench was
-       not run over mismatch at ss, 1.35 V, 0 C beyond samples 1 and 2.
+     - servo_state_case keeps the review's point, now over 20 samples from
+       sample 1, and node_range_case holds every node of those operating
+       points within the rails: 52.6 to 61.6 uA, every node within the rails
+       (signoff sim on the design of commit 022216c). The node rows over the
+       op runs at the seven corners and the 170 zin samples were all within
+       the rails in the sign-off run of the design of commit 9f90e2f. The
+       review's failing part itself cannot be drawn again.
    * - V2
      - Two 19.75 um legs of Rn with 0.8 V against vss reach 1.47 mA with the
        middle node at 9.6e8 V when started near 232 to 300 V without
