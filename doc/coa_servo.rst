@@ -459,7 +459,7 @@ stage at one drive.
 
 The sweep's figures after extraction follow, from ``signoff run
 signoff/coa.toml`` on the design of commit 9f90e2f (2026-12-21, eight cores
-shared with other work); the CI run of commit acd93fa gave the same figures,
+shared with other work); the CI run of commit ebedb5a gave the same figures,
 and those of settle_us below. servo_one_state and servo_clamp and their hot
 and ss rows hold them, all met. The supply current at full drive shows what the
 stage would draw if the servo ever drove that far; with one crossing it
@@ -529,8 +529,8 @@ in place of 320 us, with its windows at 120 to 150 us and 155 to 170 us.
 
 settle_us after extraction, from the same sign-off run, and the time of
 each startup run in it (eight cores shared with other work) follow. On two
-cores, in the CI run of commit acd93fa (section 8), a startup run took 98 to
-140 s, against 288 s a corner with the 320 us bench in the CI run of commit
+cores, in the CI run of commit ebedb5a (section 8), a startup run took 112 to
+134 s, against 288 s a corner with the 320 us bench in the CI run of commit
 0882c62.
 
 .. list-table::
@@ -596,19 +596,26 @@ attempts.
 8. CI time
 ==========
 
-.ci/run on a clean clone of commit acd93fa, the design of section 7, with an
-empty HOME and under ``taskset -c 0,1`` on 2026-12-21, ended green (exit 0)
-with SIGNOFF OPEN on pending rows only in 3018 s: install 3 s, tables 154 s,
-build 42 s, sizing check 6 s, matching 2 s, unit tests 117 s (423 passed,
-2 listed misses), sign-off 2522 s, of which the specification took 2107 s and
-the faults 414 s, and the prediction check 172 s. The 60 minute limit leaves
-about 10 minutes. During its first twenty minutes 54 short schematic runs of
-a study, the layout picture and the duplicate scan used other cores for some
-three minutes in all; the rest of the run had the machine to itself. The runs of the specification took these
-run-seconds (from each run folder's file times): zin 1591 in 177 runs,
-startup 747 in 7 (98 to 140 s a corner, against 288 s a corner with the
-320 us bench in the CI run of commit 0882c62), pattern 732, servo_sweep 528
-in 10 (31 to 65 s), loop 255, ai 104, op 100 in 9 and cmrr 5.
+.ci/run on a clean clone of commit ebedb5a, the design of section 7 with the
+20 samples at the review's point, with an empty HOME and under ``taskset -c
+0,1`` on 2026-12-21, ended green (exit 0) with SIGNOFF OPEN on pending rows
+only in 3172 s: install 3 s, tables 223 s, build 54 s, sizing check 7 s,
+matching 4 s, unit tests 143 s (423 passed, 2 listed misses), sign-off
+2578 s, of which the specification took 2200 s and the faults 377 s, and the
+prediction check 160 s. The 60 minute limit leaves about 7 minutes. Nothing
+else ran on the machine during it. The runs of the specification took these
+run-seconds (from each run folder's file times): zin 1724 in 177 runs,
+startup 854 in 7 (112 to 134 s a corner, against 288 s a corner with the
+320 us bench in the CI run of commit 0882c62), pattern 804, servo_sweep 315
+in 10 (20 to 42 s), loop 229, op 229 in 27, ai 82 and cmrr 6.
+
+The CI run of commit acd93fa, the same design with two samples at the
+review's point, took 3018 s the same way (tables 154 s, unit tests 117 s,
+sign-off 2522 s, prediction 172 s); during its first twenty minutes 54 short
+schematic runs of a study, the layout picture and the duplicate scan used
+other cores for some three minutes in all. The sign-off run of the design of
+commit 9f90e2f on eight cores, whose figures section 7 gives, matches the CI
+run of commit ebedb5a in all 970 values that they share.
 
 The CI run of commit 0882c62, with the layout of the layout issue and the
 320 us startup bench, took 4152 s on the same two cores with other work on
