@@ -323,7 +323,7 @@ signoff/coa.toml plant it, as listed below.
      - not caught: rin at DC 95 ohm at least (ff_hot), open in signoff/pending
    * - m10_oversized_offset
      - spec:offset_systematic
-     - the row fails: 14.8 to 20.5 mV at every corner against 5 mV
+     - caught: 14.8 to 20.5 mV at every corner against 5 mV
 
 The sizer's entry was caught in the sign-off runs of commits 7a15136 and
 002a2ed, with "the servo cannot pull G down". The two rows of the extracted
@@ -333,9 +333,10 @@ with the patch applied, 2026-12-21), and agree with the sign-off run of commit
 7a15136 (95 to 368 ohm, 15 to 21 mV). The offset entry is new. In the fault
 check (``signoff run signoff/coa.toml --only faults -j 3`` at commit 5c8779b)
 its planted run failed offset_systematic at all seven corners with the same
-14.761 to 20.508 mV, in 206 s on one core. The check's run of the spec check
-on the unpatched copy, on one core, had not ended when this work stopped, so
-the check gave no verdict on the entry.
+14.761 to 20.508 mV, in 206 s on one core. That check's run of the spec
+check on the unpatched copy was stopped before its verdict; the fault check
+of the CI run of commit ebedb5a gave it: m10_oversized_offset caught, five
+of the six entries caught, m10_oversized not.
 
 5.1 Sweep of the factor
 -----------------------

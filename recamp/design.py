@@ -170,10 +170,10 @@ XMS3  sr    nb    vss vss  nfet W={w_ms3}  L=4    m=1
 The integrating capacitor is split: four fingers from sv to vss and two from
 sv to vdd. The supply ramp then lifts sv to about a third of vdd, near the
 lower edge of the well driver's range, where it starts at zero bias without
-slewing up from ground first; with MO5 at 75 nA the servo settles within
-about 80 us at five corners, against up to 190 us with the whole capacitor
-on vss and 50 nA ("Current-mode amplifier coa with the loop-gain servo",
-section 7).
+slewing up from ground first; with MO5 at 75 nA the servo settles in 58 to
+84 us at the seven locked corners after extraction, against up to 190 us
+with the whole capacitor on vss and 50 nA on the schematic ("Current-mode
+amplifier coa with the loop-gain servo", section 7.3).
 """, """
 XMO1  o1    sg    so  vss  nfet W=4    L=4    m=2
 XMO2  o2    sr    so  vss  nfet W=4    L=4    m=2

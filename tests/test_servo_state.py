@@ -12,8 +12,9 @@ POINT = dict(name="ss_1v35_0c", process="ss", vdd=1.35, temp=0, res="high", cap=
 SEED = 1
 
 # The lines that the sign-off writes into its simulator start-up file beside
-# one thread: the case landed on its second state only with these
-SIGNOFF_START = ["set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+# one thread and ngbehavior=hsa, which the bench runner already sets: the
+# case landed on its second state only with these
+SIGNOFF_START = ["set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
 
 # A node of the well driver outside the rails by more than a junction drop
 # is the second state; the plan's forward bias of each well is 0 to 0.3 V

@@ -30,6 +30,25 @@ def sweep(folder, current, wp=None, wn=None, iq=None, points=26):
     return folder
 
 
+def edited(folder, change):
+    """A sweep of one rest point whose file lines pass through change first."""
+    sweep(folder, lambda u: 0.5 - u)
+    path = folder / servo_sweep.FILE
+    lines = path.read_text().splitlines()
+    change(lines)
+    path.write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def word(row, column, text):
+    """A change that puts text in one column of one row."""
+    def change(lines):
+        words = lines[row].split()
+        words[column] = text
+        lines[row] = " ".join(words)
+    return change
+
+
 # ------------------------------------------------------------------------------
 # Crossings
 # ------------------------------------------------------------------------------
@@ -88,21 +107,15 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_garbled_number_fails(tmp_path):
-    sweep(tmp_path, lambda u: 0.5 - u)
-    path = tmp_path / servo_sweep.FILE
-    path.write_text(path.read_text().replace("e-01", "e-0x", 1))
     with pytest.raises(SweepError, match="unreadable"):
-        servo_sweep.measure(tmp_path)
+        servo_sweep.measure(edited(tmp_path, word(2, 3, "1.0e-0x")))
 
 
 def test_missing_column_fails(tmp_path):
-    sweep(tmp_path, lambda u: 0.5 - u)
-    path = tmp_path / servo_sweep.FILE
-    lines = path.read_text().splitlines()
-    lines[3] = " ".join(lines[3].split()[:-1])
-    path.write_text("\n".join(lines) + "\n")
+    def drop_last(lines):
+        lines[3] = " ".join(lines[3].split()[:-1])
     with pytest.raises(SweepError, match="columns"):
-        servo_sweep.measure(tmp_path)
+        servo_sweep.measure(edited(tmp_path, drop_last))
 
 
 def test_short_sweep_fails(tmp_path):
@@ -112,37 +125,20 @@ def test_short_sweep_fails(tmp_path):
 
 
 def test_falling_drive_fails(tmp_path):
-    sweep(tmp_path, lambda u: 0.5 - u)
-    path = tmp_path / servo_sweep.FILE
-    lines = path.read_text().splitlines()
-    lines[4], lines[5] = lines[5], lines[4]
-    path.write_text("\n".join(lines) + "\n")
+    def swap(lines):
+        lines[4], lines[5] = lines[5], lines[4]
     with pytest.raises(SweepError, match="does not rise"):
-        servo_sweep.measure(tmp_path)
+        servo_sweep.measure(edited(tmp_path, swap))
 
 
 def test_vectors_of_other_drives_fail(tmp_path):
-    sweep(tmp_path, lambda u: 0.5 - u)
-    path = tmp_path / servo_sweep.FILE
-    lines = path.read_text().splitlines()
-    words = lines[2].split()
-    words[6] = "5.000000e-01"
-    lines[2] = " ".join(words)
-    path.write_text("\n".join(lines) + "\n")
     with pytest.raises(SweepError, match="disagree"):
-        servo_sweep.measure(tmp_path)
+        servo_sweep.measure(edited(tmp_path, word(2, 6, "5.000000e-01")))
 
 
 def test_not_a_number_fails(tmp_path):
-    sweep(tmp_path, lambda u: 0.5 - u)
-    path = tmp_path / servo_sweep.FILE
-    lines = path.read_text().splitlines()
-    words = lines[2].split()
-    words[3] = "nan"
-    lines[2] = " ".join(words)
-    path.write_text("\n".join(lines) + "\n")
     with pytest.raises(SweepError, match="not finite"):
-        servo_sweep.measure(tmp_path)
+        servo_sweep.measure(edited(tmp_path, word(2, 3, "nan")))
 
 
 # ------------------------------------------------------------------------------
