@@ -418,14 +418,16 @@ the pair at 97 V, had been met at tt, sample 37, in the sign-off run of
 commit fcdde28 (section 6).
 
 Two junction clamps on wa and wb took that case back to its normal state
-(61.5 uA with them added to the same netlist), but the first review of the
-change showed that held ends do not bound the legs (R2), and the sign-off run
-of the clamped design met zin at sf_cold, sample 8, with RW's legs at up to
+(61.5 uA with them added to the same netlist, ngspice by hand), but the first
+review of the change showed that held ends do not bound the legs (R2), and a
+sign-off run of the clamped design (``signoff run signoff/coa.toml`` on an
+uncommitted working tree, 2026-12-21, eight cores) met zin at sf_cold,
+sample 8, with RW's legs at up to
 -1614 V, wa at 4.3 V and a supply current of -2065 uA. RW is therefore a
 high_po resistor now, 2075 um long, 2.066 Mohm at 27 C against 2.065 Mohm of
 the xhigh_po one (second review), whose model is linear, and the clamps are
-gone. The high_po row of RW makes coa 389.0 um tall and 61,877 um2, against
-57,135 um2 before.
+gone. The high_po row of RW makes coa 389.0 um tall and 61,877 um2
+(``make layout`` at commit 9f90e2f), against 57,135 um2 before.
 
 Every operating point of the op and zin benches now writes all its nodes,
 and tools/node_range.py prints how far the farthest lies outside the rails.
@@ -518,7 +520,8 @@ cannot rest there.
 
 At power-up sv started from ground, while the driver's pair turns on only
 some 0.2 V below vr, so the integrator slewed for 40 to 70 us at 50 nA on
-5 pF before the wells moved. The capacitor is now split, four fingers to vss
+5 pF before the wells moved (startup waveforms of the schematic of commit
+3e44c59 at tt, ss_cold and ff_hot, ngspice by ``tools/simulate.py``). The capacitor is now split, four fingers to vss
 (MCS) and two of a pfet to vdd (MCU), so the supply ramp lifts sv to about a
 third of vdd, just under the pair's range, and MO5 carries 75 nA. The
 startup bench now prints settle_us, the last time that either well bias of
@@ -570,7 +573,8 @@ On the schematic the second reviewer ran settle_us at ten points, before
 (commit 3e44c59) and after: 84 to 145 us before and 55.7 to 89.6 us after,
 the longest at fs, 1.35 V, 85 C. There the wells need only some 25 mV and
 the driver's mirrors run on tens of nA; over mismatch samples 1 to 3 it
-takes 93 to 107 us (schematic, tools/simulate.py), a listed miss
+takes 93 to 107 us (the startup bench by ``tools/simulate.py`` on the
+schematic of commit 9f90e2f), a listed miss
 (``test_envelope_servo_settles_at_hot_fs``, first review R1).
 
 7.4 What stays open

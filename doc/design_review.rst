@@ -562,10 +562,12 @@ stand after the servo change of section 9 follows.
        with the wells forward-biased by 0.93 and 0.76 V.
      - The state was reproduced on the extracted cell of commit 0a0e9c5: wb
        at 96.78 V, wa at -0.98 V, a node inside RW at 492 V and wd at
-       -0.24 V, held for 100 us by a transient. The kit's xhigh_po model
+       -0.24 V, held for 100 us by a transient (ngspice by hand on that
+       commit's extracted netlist, 2026-12-21). The kit's xhigh_po model
        turns negative above about 230 V across a 20 um leg. Two junction
        clamps on wa and wb removed that case (61.5 uA, by hand on the same
-       netlist) but not the cause: the sign-off run of the clamped design
+       netlist) but not the cause: a sign-off run of the clamped design
+       (uncommitted working tree, 2026-12-21)
        found zin at sf_cold, sample 8, with RW's legs at up to -1614 V and
        -2065 uA. RW is now a high_po resistor of the same value, whose model
        is linear, and the clamps are gone.
@@ -615,7 +617,8 @@ follow.
        54 to 79 us.
      - servo settling in the envelope
      - As built, the startup bench's settle_us at that point is 90 us
-       without mismatch and 93 to 107 us in samples 1 to 3 (schematic). The
+       without mismatch and 93 to 107 us in samples 1 to 3 (startup bench
+       by tools/simulate.py on the schematic of commit 9f90e2f). The
        project row startup_settle holds the seven locked corners to 100 us;
        the hot fs point stays a listed miss,
        ``test_envelope_servo_settles_at_hot_fs`` (sample 2, expected to
@@ -627,7 +630,8 @@ follow.
        is off. In the whole cell with RW, Rn and Rp written as legs every
        start met the normal point.
      - the argument of the T4 fix
-     - Confirmed by the sign-off run of the clamped design: zin at sf_cold,
+     - Confirmed by a sign-off run of the clamped design (uncommitted
+       working tree, 2026-12-21): zin at sf_cold,
        sample 8, met a state with RW's legs at up to -1614 V, wa at 4.3 V
        and -2065 uA. RW is now high_po, whose model is linear, and every
        operating point of the op and zin benches writes all its nodes:
